@@ -1,0 +1,31 @@
+PYTHON ?= python3
+CONFIG := signoff/alpzet.toml
+BENCHES := snm write sense access leakage power function
+GENERATED := spice/alpzet_array.sp benches/stimulus
+
+.PHONY: all netlists check-generated pytest signoff test clean
+
+all: netlists
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@cat build/signoff/alpzet.sim.*/spec/table.md 2>/dev/null || true
+
+netlists:
+	$(PYTHON) spice/make_array.py
+	$(PYTHON) benches/make_stimulus.py
+
+# the committed netlists must be exactly what their generators type out
+check-generated: netlists
+	git diff --exit-code -- $(GENERATED)
+	test -z "$$(git status --porcelain -- $(GENERATED))"
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole; the last line of each is the verdict
+signoff:
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+test: check-generated pytest signoff
+
+clean:
+	rm -rf build

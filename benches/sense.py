@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Sense bench: the column deck and the offset deck on one sample, then the margins."""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model.margin import LogError, margins, read_log  # noqa: E402
+
+DECKS = ["sense_column", "sense_offset"]
+
+
+def runnable(deck, header, netlist):
+    """The deck with this corner's models and the cells under test in place of its own cell files."""
+    lines = deck.read_text().splitlines()
+    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    for line in lines[1:]:
+        if line.startswith(".include ../spice/"):
+            continue
+        if line.startswith(".include "):
+            line = f'.include "{deck.parent / line.split()[1]}"'
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    logs = []
+    for name in DECKS:
+        deck = folder / f"{name}.sp"
+        deck.write_text(runnable(ROOT / "benches" / f"{name}.sp", header, netlist))
+        log = folder / f"{name}.log"
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL)
+        # the log goes to standard output whole, so that its errors and figures are read with the rest
+        print(log.read_text(errors="replace"))
+        if done.returncode:
+            print(f"error: ngspice stopped with {done.returncode} on {name}")
+            return 1
+        logs.append(log)
+
+    try:
+        values = read_log(*logs)
+    except LogError as error:
+        print(f"error: {error}")
+        return 1
+    margin0, margin1 = margins(values["split0_mv"], values["split1_mv"], values["offset_mv"])
+    print(f"margin0_mv = {margin0:.3f}")
+    print(f"margin1_mv = {margin1:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,134 @@
+.subckt alpzet_ctrl clk ce we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
++ a1 a2 a3 a4 rsel0_b rsel1_b wsel0 wsel1 pre_b wlen wen rdstart sae d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
+
+* clock buffer
+xclk0 clk clk_b vdd vss ctrl_inv wn=0.30u wp=0.60u
+xclk1 clk_b clk_i vdd vss ctrl_inv wn=0.60u wp=1.20u lp=0.15u
+
+* latch enable
+* the latches open only once the uncut wordline enable and the write enable are both low, because
+* after a read the cut wlen is already low and would let the next address in under an open row
+xopen clk_b wen_b wlon_b open_b vdd vss ctrl_nand3
+xopen1 open_b open vdd vss ctrl_inv wn=1.00u wp=2.00u          ; 15 latches
+
+* input latches
+xlce ce open open_b ce_l vdd vss ctrl_latch
+xlwe we open open_b we_l vdd vss ctrl_latch
+xla0 addr0 open open_b a0 vdd vss ctrl_latch
+xla1 addr1 open open_b a1 vdd vss ctrl_latch
+xla2 addr2 open open_b a2 vdd vss ctrl_latch
+xla3 addr3 open open_b a3 vdd vss ctrl_latch
+xla4 addr4 open open_b a4 vdd vss ctrl_latch
+xld0 din0 open open_b d0 vdd vss ctrl_latch
+xld1 din1 open open_b d1 vdd vss ctrl_latch
+xld2 din2 open open_b d2 vdd vss ctrl_latch
+xld3 din3 open open_b d3 vdd vss ctrl_latch
+xld4 din4 open open_b d4 vdd vss ctrl_latch
+xld5 din5 open open_b d5 vdd vss ctrl_latch
+xld6 din6 open open_b d6 vdd vss ctrl_latch
+xld7 din7 open open_b d7 vdd vss ctrl_latch
+
+* access starts on clk with ce
+xact0 clk_i ce_l act_b vdd vss ctrl_nand2
+xact1 act_b act vdd vss ctrl_inv wn=0.30u wp=0.60u
+
+* precharge ends with the access and starts only once wlon and wen have fallen
+xpre0 act wlon wen pre_n vdd vss ctrl_nor3
+xpre1 pre_n pre_x vdd vss ctrl_inv wn=0.30u wp=0.60u
+xpre2 pre_x pre_y vdd vss ctrl_inv wn=0.80u wp=1.60u
+xpre3 pre_y pre_b vdd vss ctrl_inv wn=2.00u wp=4.00u lp=0.18u ; 72 precharge, equaliser and sense-node gates, long p for standby
+
+* non-overlap, taken from the loaded pre_b node itself
+xnov0 pre_b nov_b vdd vss ctrl_inv wn=0.15u wp=0.30u
+xnov1 nov_b nov vdd vss ctrl_inv wn=0.15u wp=0.30u
+xwlon0 act nov wlon_b vdd vss ctrl_nand2
+xwlon1 wlon_b wlon vdd vss ctrl_inv wn=0.30u wp=0.60u
+
+* wordline enable, cut by sae in a read
+xwlen0 wlon_b sae wlen vdd vss ctrl_nor2
+
+* write and read enables
+xwe_b we_l we_lb vdd vss ctrl_inv wn=0.15u wp=0.30u
+xwen0 wlon we_l wen_b vdd vss ctrl_nand2
+xwen1 wen_b wen vdd vss ctrl_inv wn=0.60u wp=1.20u
+xrds0 wlon we_lb rds_b vdd vss ctrl_nand2
+xrds1 rds_b rdstart vdd vss ctrl_inv wn=0.30u wp=0.60u
+
+* column selects
+xa0_b a0 a0_b vdd vss ctrl_inv wn=0.15u wp=0.30u
+xws0 wen a0_b ws0_b vdd vss ctrl_nand2
+xws0d ws0_b wsel0 vdd vss ctrl_inv wn=1.00u wp=2.00u lp=0.18u ; 16 write-mux gates
+xws1 wen a0 ws1_b vdd vss ctrl_nand2
+xws1d ws1_b wsel1 vdd vss ctrl_inv wn=1.00u wp=2.00u lp=0.18u
+xrs0 we_lb a0_b rs0 vdd vss ctrl_and2
+xrs0d rs0 rsel0_b vdd vss ctrl_inv wn=0.60u wp=1.20u          ; 16 read-mux gates
+xrs1 we_lb a0 rs1 vdd vss ctrl_and2
+xrs1d rs1 rsel1_b vdd vss ctrl_inv wn=0.60u wp=1.20u
+.ends
+
+.subckt ctrl_inv a y vdd vss wn=0.30u wp=0.60u lp=0.13u
+xp y a vdd vdd sg13_lv_pmos w={wp} l={lp} ng=1
+xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.ends
+
+.subckt ctrl_nand2 a b y vdd vss
+xp1 y a vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xp2 y b vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xn1 y a mid vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+xn2 mid b vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+.ends
+
+.subckt ctrl_nand3 a b c y vdd vss
+xp1 y a vdd vdd sg13_lv_pmos w=0.80u l=0.15u ng=1              ; all three off in standby
+xp2 y b vdd vdd sg13_lv_pmos w=0.80u l=0.15u ng=1
+xp3 y c vdd vdd sg13_lv_pmos w=0.80u l=0.15u ng=1
+xn1 y a m1 vss sg13_lv_nmos w=1.20u l=0.13u ng=1              ; drives the latches' en_b directly
+xn2 m1 b m2 vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+xn3 m2 c vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+.ends
+
+.subckt ctrl_and2 a b y vdd vss
+xnand a b y_b vdd vss ctrl_nand2
+xinv y_b y vdd vss ctrl_inv wn=0.30u wp=0.60u
+.ends
+
+.subckt ctrl_nor2 a b y vdd vss
+xp1 mid a vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
+xp2 y b mid vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
+xn1 y a vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
+xn2 y b vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
+.ends
+
+.subckt ctrl_nor3 a b c y vdd vss
+xp1 m1 a vdd vdd sg13_lv_pmos w=1.50u l=0.13u ng=1
+xp2 m2 b m1 vdd sg13_lv_pmos w=1.50u l=0.13u ng=1
+xp3 y c m2 vdd sg13_lv_pmos w=1.50u l=0.13u ng=1
+xn1 y a vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+xn2 y b vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+xn3 y c vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+.ends
+
+* transparent while en is high
+.subckt ctrl_latch d en en_b q vdd vss
+* input delay
+* the input is delayed by two slow stages so that it reaches the gate after the latch has closed,
+* which keeps the hold time short against the clock buffer and enable gate
+xd1p d1 d vdd vdd sg13_lv_pmos w=0.30u l=0.25u ng=1
+xd1n d1 d vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.30u l=0.25u ng=1
+xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+
+* pass gate and storage
+xtn d2 en n vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+xtp d2 en_b n vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+xi1p nb n vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+xi1n nb n vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfp1 f1 nb vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xfp2 n en f1 vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
+xfn2 n en_b f2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xfn1 f2 nb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+
+* output
+xop q nb vdd vdd sg13_lv_pmos w=0.60u l=0.15u ng=1
+xon q nb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+.ends
