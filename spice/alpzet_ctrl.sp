@@ -3,12 +3,19 @@
 
 * clock buffer
 xclk0 clk clk_b vdd vss ctrl_inv wn=0.30u wp=0.60u
-xclk1 clk_b clk_i vdd vss ctrl_inv wn=0.60u wp=1.20u lp=0.15u
+xclk1 clk_b clk_i vdd vss ctrl_inv wn=0.60u wp=1.20u plength=0.15u
 
 * latch enable
-* the latches open only once the uncut wordline enable and the write enable are both low, because
-* after a read the cut wlen is already low and would let the next address in under an open row
-xopen clk_b wen_b wlon_b open_b vdd vss ctrl_nand3
+* The latches open only once the uncut wordline enable and the write enable are both low, because
+* after a read the cut wlen is already low and would let the next address in under an open row.
+* The enable's fall is stretched by four slow stages so that the wordline is down before new data
+* reaches a write driver.
+xhold0 wlon hold1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold1 hold1 hold2 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold2 hold2 hold3 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold3 hold3 wlon_late vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold4 wlon wlon_late row_idle vdd vss ctrl_nor2
+xopen clk_b wen_b row_idle open_b vdd vss ctrl_nand3
 xopen1 open_b open vdd vss ctrl_inv wn=1.00u wp=2.00u          ; 15 latches
 
 * input latches
@@ -36,7 +43,7 @@ xact1 act_b act vdd vss ctrl_inv wn=0.30u wp=0.60u
 xpre0 act wlon wen pre_n vdd vss ctrl_nor3
 xpre1 pre_n pre_x vdd vss ctrl_inv wn=0.30u wp=0.60u
 xpre2 pre_x pre_y vdd vss ctrl_inv wn=0.80u wp=1.60u
-xpre3 pre_y pre_b vdd vss ctrl_inv wn=2.00u wp=4.00u lp=0.18u ; 72 precharge, equaliser and sense-node gates, long p for standby
+xpre3 pre_y pre_b vdd vss ctrl_inv wn=2.00u wp=4.00u plength=0.18u ; 72 precharge, equaliser and sense-node gates, long p for standby
 
 * non-overlap, taken from the loaded pre_b node itself
 xnov0 pre_b nov_b vdd vss ctrl_inv wn=0.15u wp=0.30u
@@ -57,18 +64,18 @@ xrds1 rds_b rdstart vdd vss ctrl_inv wn=0.30u wp=0.60u
 * column selects
 xa0_b a0 a0_b vdd vss ctrl_inv wn=0.15u wp=0.30u
 xws0 wen a0_b ws0_b vdd vss ctrl_nand2
-xws0d ws0_b wsel0 vdd vss ctrl_inv wn=1.00u wp=2.00u lp=0.18u ; 16 write-mux gates
+xws0d ws0_b wsel0 vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.18u ; 16 write-mux gates
 xws1 wen a0 ws1_b vdd vss ctrl_nand2
-xws1d ws1_b wsel1 vdd vss ctrl_inv wn=1.00u wp=2.00u lp=0.18u
+xws1d ws1_b wsel1 vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.18u
 xrs0 we_lb a0_b rs0 vdd vss ctrl_and2
 xrs0d rs0 rsel0_b vdd vss ctrl_inv wn=0.60u wp=1.20u          ; 16 read-mux gates
 xrs1 we_lb a0 rs1 vdd vss ctrl_and2
 xrs1d rs1 rsel1_b vdd vss ctrl_inv wn=0.60u wp=1.20u
 .ends
 
-.subckt ctrl_inv a y vdd vss wn=0.30u wp=0.60u lp=0.13u
-xp y a vdd vdd sg13_lv_pmos w={wp} l={lp} ng=1
-xn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+.subckt ctrl_inv a y vdd vss wn=0.30u wp=0.60u nlength=0.13u plength=0.13u
+xp y a vdd vdd sg13_lv_pmos w={wp} l={plength} ng=1
+xn y a vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 .ends
 
 .subckt ctrl_nand2 a b y vdd vss
