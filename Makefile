@@ -6,7 +6,7 @@ GENERATED := spice/alpzet_array.sp benches/stimulus
 .PHONY: all netlists check-generated pytest signoff test clean
 
 all: netlists
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 	@cat build/signoff/alpzet.sim.*/spec/table.md 2>/dev/null || true
 
 netlists:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model.margin import LogError, margins, read_log  # noqa: E402
+from model import margin  # noqa: E402
 
 DECKS = ["sense_column", "sense_offset"]
 
@@ -44,15 +44,7 @@ def main():
             return 1
         logs.append(log)
 
-    try:
-        values = read_log(*logs)
-    except LogError as error:
-        print(f"error: {error}")
-        return 1
-    margin0, margin1 = margins(values["split0_mv"], values["split1_mv"], values["offset_mv"])
-    print(f"margin0_mv = {margin0:.3f}")
-    print(f"margin1_mv = {margin1:.3f}")
-    return 0
+    return margin.main([str(log) for log in logs])
 
 
 if __name__ == "__main__":

@@ -1,5 +1,3 @@
-* alpzet row decoder
-
 .subckt alpzet_rowdec_pre lo hi p0_b p1_b p2_b p3_b vdd vss
 * The address path settles before wlen rises, so its pull-ups use long channels to cut standby leakage.
 

@@ -1,0 +1,95 @@
+alpzet datasheet
+================
+
+alpzet is a 256-bit single-port synchronous 6T SRAM hard macro on IHP SG13G2 with sg13_lv devices,
+organised as 32 words of 8 bits on 16 rows and 16 columns. One rising clock edge with CE high starts
+one read or one write. The macro runs at 100 MHz from 1.08 V to 1.32 V and from -20 C to 110 C.
+Each bit owns two adjacent columns, so ADDR[4:1] selects the row and ADDR[0] the column of the pair
+(physical column 2b + ADDR[0] for bit b).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - input
+     - clock, a rising edge with CE high starts an access
+   * - CE
+     - input
+     - chip enable, active high, low keeps the macro in standby
+   * - WE
+     - input
+     - 1 writes DIN, 0 reads
+   * - ADDR[4:0]
+     - input
+     - word address, ADDR[4:1] row, ADDR[0] column
+   * - DIN[7:0]
+     - input
+     - write data
+   * - DOUT[7:0]
+     - output
+     - read data, held until the next read
+   * - VDD, VSS
+     - supply
+     - 1.2 V core supply, substrate at VSS
+
+In the netlist (spice/alpzet.sp) the buses are single ports named ``addr0`` to ``addr4``, ``din0``
+to ``din7`` and ``dout0`` to ``dout7``.
+
+Operation
+---------
+
+While CLK is low the macro precharges. Every bitline pair and the sense inputs are pulled to VDD
+and equalised, all wordlines are low, the sense amplifiers are reset, and the input latches are
+transparent so that the decoder settles on the next address.
+
+When CLK rises the latches close, precharge ends, and the wordline enable follows after a
+non-overlap delay taken from the loaded precharge line.
+
+* Read: the cells of the selected row pull one bitline of each pair down. The PMOS read mux passes
+  the selected pair of each bit to its StrongARM sense amplifier. Sense enable fires after a
+  two-stage delay counted from the wordline enable, and cuts the wordline enable so that the
+  bitlines stop discharging. The output latch holds the result, and DOUT changes only on a read.
+* Write: the write enable turns on the eight write drivers and the NMOS write mux of the selected
+  column. One line of each pair is pulled to VSS while the cross-coupled PMOS pair holds the other
+  at VDD. Sense enable does not fire.
+
+When CLK falls the wordline and write enables fall first and precharge starts after them. The input
+latches open only when CLK, the write enable and the uncut wordline enable are all low, and the
+fall of that enable is stretched by four slow stages so that the row is closed before new data
+reaches a write driver. With CE low no wordline, write or sense enable fires and precharge stays on.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Note
+   * - clock period
+     - 10 ns
+     - 100 MHz, 50 % duty
+   * - input setup to CLK rising
+     - 0.8 ns
+     - CE, WE, ADDR and DIN
+   * - input hold after CLK rising
+     - 0.4 ns
+     - CE, WE, ADDR and DIN
+   * - CLK rising to DOUT
+     - 4 ns at most
+     - 1.08 V, worst corner, 15 fF load
+
+The function bench applies every input only in the setup and hold window and inverts it outside,
+at every corner, with 100 ps edges through a two-inverter driver.
+
+Results
+-------
+
+RESULTS_TABLE
