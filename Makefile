@@ -3,11 +3,11 @@ CONFIG := signoff/alpzet.toml
 BENCHES := snm write sense access leakage power function
 GENERATED := spice/alpzet_array.sp benches/stimulus
 
-.PHONY: all netlists check-generated pytest signoff test clean
+.PHONY: all netlists check-generated pytest signoff test slice clean
 
 all: netlists
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
-	@cat build/signoff/alpzet.sim.*/spec/table.md 2>/dev/null || true
+	@cat build/signoff/alpzet.sim.*/spec/table.md
 
 netlists:
 	$(PYTHON) spice/make_array.py
@@ -26,6 +26,10 @@ signoff:
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test: check-generated pytest signoff
+
+# CPU time of ten clock cycles of the function bench at ss on one thread, and the projected run
+slice: netlists
+	$(PYTHON) benches/time_slice.py --corner ss
 
 clean:
 	rm -rf build

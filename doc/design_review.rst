@@ -87,16 +87,21 @@ First review
      - The access bench writes 0x00 and 0xFF to two words and reads FF, 00, FF, measuring the fall
        on the second read and the rise on the third. DOUT not at the opposite rail before a
        measured read is an error.
-     - ``access`` row at every corner. The run with the output latches started at 0 and at 1 is
-       not recorded yet.
+     - ``access`` row at every corner. Recorded once outside CI with the bench variants
+       ``tests/cases/access_latch_start0.patch`` and ``access_latch_start1.patch`` (full supply
+       from the start, the eight output latches set by ``.ic``), ``signoff sim`` of access at tt,
+       1.08 V on the schematic: DOUT0 stood at 0 V and at 1.08 V before the first edge, and both
+       runs measured both edges and gave the same 1.748 ns access and 225 mV split at SAE.
    * - R10
      - medium
      - Writing 256 cells for the leakage bench is costly, and ``.ic`` on the cells alone leaves the
        output latches in crowbar.
      - CE and CLK low from the start, every cell and output latch set by ``.ic`` at full supply, and
        a state check that fails the run if any cell or DOUT is not at a rail.
-     - ``standby_leakage`` row. The planted patch that drops the latches' ``.ic`` is not recorded
-       yet.
+     - ``standby_leakage`` row. Recorded once outside CI with the planted patch
+       ``tests/faults/leakage_no_latch_ic.patch``, ``signoff sim`` of leakage at ff, 1.32 V, 110 C
+       on the schematic: all eight DOUT came up at 1.32 V instead of 0 V, the state check printed
+       ``error: 8 cells or outputs lost their state`` and the row was not measured.
    * - R11
      - medium
      - The error model cannot read the sense bench's runs.
