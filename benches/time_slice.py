@@ -67,7 +67,7 @@ def slice_deck(header_path, step):
     saves = [line for line in control.splitlines() if line.startswith(("set ", "save "))]
     return (f"{title}, first {SLICE_NS:.0f} ns\n.include {header_path}\n{body}"
             ".control\n" + "\n".join(saves) +
-            f"\ntran {step} {SLICE_NS:.0f}n\nrusage totaltime\n.endc\n.end\n")
+            f"\ntran {step} {SLICE_NS:.0f}n\nrusage all\n.endc\n.end\n")
 
 
 def main(argv=None):

@@ -92,4 +92,45 @@ at every corner, with 100 ps edges through a two-inverter driver.
 Results
 -------
 
-RESULTS_TABLE
+All figures are from ``signoff run signoff/alpzet.toml`` on 2026-12-25, on the schematic (the
+transistor netlists with estimated wire loads; the array is not drawn yet).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst figure
+     - Where
+   * - CLK rising to DOUT, 15 fF
+     - 4 ns at most
+     - 2.195 ns
+     - ss, 1.08 V, 110 C
+   * - read SNM, smaller lobe
+     - 150 mV at least
+     - 183.2 mV
+     - fs, 1.08 V, 110 C
+   * - read SNM sigma/mean, each lobe, 50 samples
+     - 0.1694 at most (Z 5.9)
+     - 0.0851
+     - fs, 1.08 V, 110 C
+   * - write margin
+     - 250 mV at least
+     - 287.3 mV
+     - sf, 1.08 V, -20 C
+   * - sense margin sigma/mean, 30 samples
+     - 0.1694 at most (Z 5.9)
+     - 0.1044
+     - sf, 1.08 V, -20 C
+   * - standby current a bit
+     - 10 nA at most
+     - 8.78 nA
+     - ff, 1.32 V, 110 C
+   * - power, 100 MHz, alternating reads and writes
+     - 0.5 mW at most
+     - 0.181 mW
+     - tt, 1.2 V, 27 C
+   * - wrong bits of 512, checkerboard and inverse
+     - 0
+     - 0
+     - every corner

@@ -27,7 +27,8 @@ First review
      - The latches open only when CLK, WEN and the uncut wordline enable (``wlon``) are all low.
      - Project row ``write_close_before_data`` on ``function.wl_to_data_ns``, the time from the
        written wordline falling through 0.2 V to the first data edge at a write driver, at every
-       corner (positive at ss and ff is required).
+       corner (positive at ss and ff is required). In ``signoff run signoff/alpzet.toml`` of
+       2026-12-25 on the schematic it was 0.188 ns at ff and 0.478 ns at ss, least at ff.
    * - R2
      - high
      - A sense margin taken as ``split - abs(offset)`` folds the offset's tail, and passes the locked
@@ -42,14 +43,17 @@ First review
      - The function bench on 2,400 devices for 1.3 us could exceed the time of one run and of CI.
      - A 10-cycle slice at ss was timed first and the function bench's ``minutes`` set to twice
        the projected run.
-     - Slice and projection in the README (CPU time). The projection stays under 50 min a corner,
-       so the bench stays one deck.
+     - ``make slice`` on 2026-12-25: 110 ns at ss in 172.8 s of CPU on one thread, projecting
+       34.3 min, so ``minutes`` is 69 and the bench stays one deck. In ``signoff run
+       signoff/alpzet.toml`` of the same day the five corners took 29.3 to 34.9 min each (README,
+       Run times).
    * - R4
      - high
      - The whole CI run could exceed 90 min on 8 cores.
      - Each bench is held to its run cap (sense under one minute by splitting the offset search
        into its own deck), and faults aim only at short rows.
-     - CI time recorded in the README.
+     - The whole ``signoff run`` of 2026-12-25 took 48.5 min on 8 cores; the CI run's time is in
+       the README (Run times).
    * - R5
      - high
      - The locked ``read_snm_z`` takes the smaller lobe, which overstates the tail of two
@@ -72,15 +76,22 @@ First review
      - The sense bench is driven from CLK through ``alpzet_ctrl``, ``alpzet_delay`` and one
        ``alpzet_rowdec`` wordline with a full row of cells, and sense enable is loaded by eight
        sense amplifiers.
-     - Comparison of the sense bench's nominal split with the split at SAE in the macro, recorded
-       in the README.
+     - Compared once outside CI on the schematic at 1.08 V: ``signoff sim`` of sense with no
+       mismatch at ss and sf against ``split_at_sae_mv`` of the access rows in ``signoff run
+       signoff/alpzet.toml`` of 2026-12-25. At ss the sense bench gave 216.0 mV (reading a 0) and
+       218.4 mV (reading a 1) against 211.1 mV in the macro, 2.3 % and 3.5 % above it; at sf
+       199.6 mV and 200.7 mV against 192.9 mV, 3.5 % and 4.0 % above, inside the 10 % the review
+       asks.
    * - R8
      - medium
      - A physical checkerboard read in address order passes 240 of 512 bits even if SAE never fires.
      - Writes go in descending order and reads in the order 0, 1, 3, 2, ... after an unscored read,
        so every read flips all eight bits.
-     - Read order in ``benches/make_stimulus.py``. The planted run that stops SAE on reads of word 2
-       is not recorded yet.
+     - Read order in ``benches/make_stimulus.py``. Recorded once outside CI with the planted patch
+       ``tests/faults/sae_off_word2.patch``, ``signoff sim`` of function at tt, 1.2 V on the
+       schematic: 16 bit errors of 512 (the two reads of word 2), so ``function_typical`` was
+       missed; the same run without the patch in ``signoff run signoff/alpzet.toml`` of
+       2026-12-25 gave 0.
    * - R9
      - medium
      - From an unknown power-up DOUT one access edge may never happen.
@@ -113,7 +124,9 @@ First review
      - With the read ratio set by the access length, the write margin was at risk at sf.
      - The write ratio is set by the pull-up length (0.20 um), the access device is at minimum
        width and 0.15 um, and read SNM was re-checked at fs, 110 C.
-     - ``write_margin`` at every corner, and the crossings run listed in the README.
+     - ``write_margin`` at every corner, and the project row ``write_margin_crossings`` at ss and ff,
+       -20 C and 110 C, 1.08 V. Once outside CI, ``signoff sim`` of write gave 288.3 mV at ss,
+       -20 C and 458.4 mV at ff, 110 C (1.08 V, schematic).
    * - R13
      - medium
      - The leakage budget and the access budget were optimistic.

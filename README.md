@@ -26,6 +26,61 @@ simulated in ngspice on the schematic with estimated wire loads. The array is no
             +------------------------------------+
 ```
 
+## Results
+
+Every figure below comes from one run, `signoff run signoff/alpzet.toml` on 2026-12-25 (build
+`build/signoff/alpzet/spec/table.md` and `values.csv` of that run), on the schematic: the
+hand-written transistor netlists with estimated wire loads, no layout extracted. Its verdict was
+SIGNOFF FAIL only because `signoff/pending` still held a row for the stretch row
+`model_vmin_stretch`, which gates nothing and so can hold no pending row; that row is gone since.
+
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | met |
+| read_snm_z (smaller lobe, 50 samples) | sigma/mean at most 0.1694 | 0.0422 | ff, 1.08 V | met |
+| read_snm_z_q0 (project row, 50 samples) | sigma/mean at most 0.1694 | 0.0851 | fs, 1.08 V | met |
+| read_snm_z_q1 (project row, 50 samples) | sigma/mean at most 0.1694 | 0.0719 | fs, 1.08 V | met |
+| write_margin | at least 250 mV | 287.3 mV | sf, 1.08 V, -20 C | met |
+| sense_margin_z0 (30 samples) | sigma/mean at most 0.1694 | 0.1044 | sf, 1.08 V | met |
+| sense_margin_z1 (30 samples) | sigma/mean at most 0.1694 | 0.0977 | sf, 1.08 V | met |
+| access | at most 4 ns | 2.195 ns | ss, 1.08 V, 110 C | met |
+| access_stretch | at most 2.5 ns | 2.195 ns | ss, 1.08 V, 110 C | met (stretch) |
+| standby_leakage | at most 10 nA a bit | 8.78 nA a bit | ff, 1.32 V, 110 C | met |
+| power | at most 0.5 mW | 0.181 mW | tt, 1.2 V | met |
+| function_typical | 0 of 512 bits wrong | 0 | tt, 1.2 V | met |
+| function | 0 of 512 bits wrong | 0 at every corner | all five corners | met |
+| write_close_before_data (project row) | at least 0 ns | 0.188 ns | ff, 1.32 V, -20 C | met |
+| read_then_write_no_wordline (project row) | at most 100 mV | 21.8 mV | ss, 1.08 V, 110 C | met |
+| model_snm_agreement, model_vmin_stretch | | not measured | | the error model is not built yet |
+| bist_bench and the eight other bist rows | | not measured | | the self-test controller is not built yet |
+
+The row `write_margin_crossings` (project row, at least 250 mV at ss and ff, -20 C and 110 C,
+1.08 V) was added after that run. Run once with `signoff sim` of write on the same day, it gave
+288.3 mV at ss, -20 C and 458.4 mV at ff, 110 C; CI runs it in full.
+
+Figures at each corner from the same run (the access bench at 1.08 V, the function bench at each
+corner's own supply):
+
+| Corner | access (ns) | wordline enable to SAE (ns) | bitline split at SAE (mV) | read SNM (mV) | write margin (mV) | function bits wrong | function run (min) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.748 | 0.173 | 225.1 | 232.5 | 367.5 | 0 | 32.5 |
+| ss | 2.195 | 0.223 | 211.1 | 238.1 | 351.7 | 0 | 29.3 |
+| ff | 1.393 | 0.134 | 231.7 | 220.3 | 397.4 | 0 | 34.9 |
+| sf | 1.754 | 0.165 | 192.9 | 264.0 | 287.3 | 0 | 32.4 |
+| fs | 1.769 | 0.185 | 253.8 | 183.2 | 463.8 | 0 | 31.1 |
+
+## Run times
+
+The function bench simulates 1,310 ns of the whole macro (2,483 devices). Before it was set up,
+`make slice` ran its first 110 ns (ten clock edges) at ss on one ngspice thread: 172.8 s of CPU,
+which projects to 34.3 min for the whole bench at ss (run on 2026-12-25 while the signoff run above
+loaded all eight cores). The bench's `minutes` is 69, twice that projection rounded up. No corner
+projects over 50 min, so the function bench stays one deck. In the signoff run above the five
+function corners took 29.3 to 34.9 min of wall time each, run side by side, and the whole run took
+48.5 min on 8 cores, with three more single-thread simulations of this project running beside it.
+
+CI_TIME
+
 ## Design
 
 The cell's read ratio is set by the gate length of its access device and its write ratio by the
@@ -51,10 +106,6 @@ enable is at least 8 offset sigmas at every corner, against 5.9 required.
 
 The datasheet (doc/datasheet.rst) gives the ports, the cycle and the timing. The design review
 table is in doc/design_review.rst and the failures met while designing in doc/design_notes.rst.
-
-## Results
-
-RESULTS_TABLE
 
 ## Running
 
