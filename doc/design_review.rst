@@ -52,8 +52,8 @@ First review
      - The whole CI run could exceed 90 min on 8 cores.
      - Each bench is held to its run cap (sense under one minute by splitting the offset search
        into its own deck), and faults aim only at short rows.
-     - The whole ``signoff run`` of 2026-12-25 took 48.5 min on 8 cores; the CI run's time is in
-       the README (Run times).
+     - The whole ``signoff run`` of 2026-12-25 took 48.5 min on 8 cores, and CI on a clean clone
+       the same day ran its test command in 48.1 min (README, Run times).
    * - R5
      - high
      - The locked ``read_snm_z`` takes the smaller lobe, which overstates the tail of two

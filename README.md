@@ -55,13 +55,14 @@ SIGNOFF FAIL only because `signoff/pending` still held a row for the stretch row
 | bist_bench and the eight other bist rows | | not measured | | the self-test controller is not built yet |
 
 The row `write_margin_crossings` (project row, at least 250 mV at ss and ff, -20 C and 110 C,
-1.08 V) was added after that run. Run once with `signoff sim` of write on the same day, it gave
-288.3 mV at ss, -20 C and 458.4 mV at ff, 110 C; CI runs it in full.
+1.08 V) was added after that run. In the CI run of the same day (Run times) it gave 288.3 mV at
+ss, -20 C and 458.4 mV at ff, 110 C, both on the schematic; its other two points repeat the locked
+ss and ff corners.
 
-Figures at each corner from the same run (the access bench at 1.08 V, the function bench at each
+Figures at each corner from the signoff run above (the access bench at 1.08 V, the function bench at each
 corner's own supply):
 
-| Corner | access (ns) | wordline enable to SAE (ns) | bitline split at SAE (mV) | read SNM (mV) | write margin (mV) | function bits wrong | function run (min) |
+| Corner | access (ns) | wordline enable to SAE (ns) | bitline split at SAE (mV) | read SNM (mV) | write margin (mV) | function bits wrong | function run, wall (min) |
 |---|---|---|---|---|---|---|---|
 | tt | 1.748 | 0.173 | 225.1 | 232.5 | 367.5 | 0 | 32.5 |
 | ss | 2.195 | 0.223 | 211.1 | 238.1 | 351.7 | 0 | 29.3 |
@@ -71,15 +72,19 @@ corner's own supply):
 
 ## Run times
 
-The function bench simulates 1,310 ns of the whole macro (2,483 devices). Before it was set up,
-`make slice` ran its first 110 ns (ten clock edges) at ss on one ngspice thread: 172.8 s of CPU,
+The function bench simulates 1,310 ns of the whole macro (2,483 devices). `make slice` runs its
+first 110 ns (ten clock edges) at ss on one ngspice thread: 172.8 s of CPU,
 which projects to 34.3 min for the whole bench at ss (run on 2026-12-25 while the signoff run above
-loaded all eight cores). The bench's `minutes` is 69, twice that projection rounded up. No corner
-projects over 50 min, so the function bench stays one deck. In the signoff run above the five
+loaded all eight cores). The bench's `minutes` is 69, twice that projection rounded up. Only ss was
+projected; that projection is under 50 min and every corner took at most 34.9 min in the runs below,
+so the function bench stays one deck. In the signoff run above the five
 function corners took 29.3 to 34.9 min of wall time each, run side by side, and the whole run took
 48.5 min on 8 cores, with three more single-thread simulations of this project running beside it.
 
-CI_TIME
+CI, `.ci/run` on a clean clone with an empty HOME on 2026-12-25, passed with SIGNOFF OPEN and
+`function_typical` met at tt. Its test command (`make test`: generator check, 93 Python tests and
+the whole `signoff run`) took 2,884 s, 48.1 min, on 8 cores, with `make` (one single-thread
+simulation at a time) running beside it; its five function corners took 28.9 to 34.7 min each.
 
 ## Design
 
@@ -112,7 +117,9 @@ table is in doc/design_review.rst and the failures met while designing in doc/de
 `make` regenerates the array netlist and the bench stimulus, runs every bench once at the typical
 corner through `signoff sim` and prints its figures. `make test` is what CI runs: it checks that
 the committed array netlist and stimulus equal their generators' output, runs the Python tests
-(`pytest`), and runs `signoff run` whole on each configuration in signoff/.
+(`pytest`), and runs `signoff run` whole on each configuration in signoff/. `make slice` times
+the first ten clock cycles of the function bench at ss on one thread and prints the projected run.
+`make` took about 40 min and `make test` 48 min on the machine described under Run times.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, scipy
 and pytest, and `signoff`, the machine's sign-off command, which judges every row of
