@@ -38,8 +38,12 @@ Bitline split far above its target
 The first sense-enable chain of four inverters at l = 0.30 um gave a split of 390 mV at sf and
 517 mV at ff in the sense bench, about 40 offset sigmas against a target of 8, and spent the access
 time and the bitline energy that this margin costs. A chain of two minimum inverters gave 50 mV at
-sf, under 6 sigmas. Two inverters at l = 0.20 um give 115 mV at sf with the first cell and 148 mV
-with the present one, which leaves room for the bitline capacitance of the drawn array.
+sf, under 6 sigmas. Two inverters at l = 0.20 um gave 115 mV at sf with the first cell and 148 mV
+with the second. With the present cell and control, ``signoff sim`` of sense at sf with no
+mismatch on 2026-12-25 gave 200 mV at l = 0.20 um, 135 mV at l = 0.13 um and 281 mV at
+l = 0.30 um (schematic). The chain stays at 0.20 um, which leaves room for the bitline capacitance
+of the drawn array; its sense rows' worst sigma/mean is 0.104 at sf (``signoff run
+signoff/alpzet.toml`` of the same day), a Z of 9.6 against 5.9.
 
 Sense bench run time
 --------------------

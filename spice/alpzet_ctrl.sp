@@ -10,11 +10,11 @@ xclk1 clk_b clk_i vdd vss ctrl_inv wn=0.60u wp=1.20u plength=0.15u
 * after a read the cut wlen is already low and would let the next address in under an open row.
 * The enable's fall is stretched by four slow stages so that the wordline is down before new data
 * reaches a write driver.
-xhold0 wlon hold1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold0 wlon hold1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u ; minimum width and long channels: slow and small
 xhold1 hold1 hold2 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
 xhold2 hold2 hold3 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
 xhold3 hold3 wlon_late vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
-xhold4 wlon wlon_late row_idle vdd vss ctrl_nor2
+xhold4 wlon wlon_late row_idle vdd vss ctrl_nor2 ; rises only when wlon and its delayed copy are both low
 xopen clk_b wen_b row_idle open_b vdd vss ctrl_nand3
 xopen1 open_b open vdd vss ctrl_inv wn=1.00u wp=2.00u          ; 15 latches
 

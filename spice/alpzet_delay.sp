@@ -1,7 +1,8 @@
 .subckt alpzet_delay in sae vdd vss
 * delay chain
-* Two stages at l=0.20u give a split of 115 mV at sf, -20 C, about 14 offset sigmas. At l=0.13u
-* the split is 50 mV (under 6 sigmas) and at l=0.30u 390 mV, so the chain is trimmed by length.
+* Two stages at l=0.20u give a bitline split at SAE of 200 mV at sf, -20 C, 1.08 V, no mismatch,
+* against 135 mV at l=0.13u and 281 mV at l=0.30u (sense bench, 2026-12-25), so the chain is
+* trimmed by length. At 0.20u the sense rows' worst sigma/mean is 0.104 at sf, a Z of 9.6.
 xd1p n1 in vdd vdd sg13_lv_pmos w=0.30u l=0.20u ng=1
 xd1n n1 in vss vss sg13_lv_nmos w=0.15u l=0.20u ng=1
 xd2p n2 n1 vdd vdd sg13_lv_pmos w=0.30u l=0.20u ng=1

@@ -93,9 +93,11 @@ gate length of its pull-up, at fixed widths, following the cell sizing by gate l
 al. (V_MIN extraction methodology, Layout definition, Table 3). The access device sits at minimum
 width, so length is the knob that is left, and it is kept at 0.15 um because the kit's sg13_lv nmos
 leaks more as its channel grows (see the design notes). The sense amplifier and the sense-enable
-delay are sized to the same Z-score as the cell: the StrongARM input pair sets an offset sigma of
-about 9 mV, and the delay chain is trimmed by its gate length so that the bitline split at sense
-enable is at least 8 offset sigmas at every corner, against 5.9 required.
+delay are sized to at least the cell's Z-score of 5.9: the StrongARM input pair sets an offset
+sigma of 7.9 to 10.2 mV over the five corners (30 samples each), and the delay chain is trimmed by
+its gate length to a bitline split at sense enable of 193 to 254 mV (access bench, 1.08 V). With
+the cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.104 at sf, a Z of
+9.6. These figures are from the signoff run named under Results, on the schematic.
 
 | Block | File | Content |
 |---|---|---|
