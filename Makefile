@@ -3,13 +3,19 @@ CONFIG := signoff/alpzet.toml
 BENCHES := snm write sense access leakage power function
 GENERATED := spice/alpzet_array.sp benches/stimulus
 
-.PHONY: all netlists check-generated pytest signoff test slice clean
+.PHONY: all netlists check-generated pytest signoff test slice clean $(BENCHES:%=bench-%)
 
+# every bench once at the typical corner, side by side; each signoff sim keeps its own run folder
 all: netlists
-	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
-	@cat build/signoff/alpzet.sim.*/spec/table.md
+	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(BENCHES:%=bench-%)
+	@cat $(BENCHES:%=build/signoff/alpzet.sim.%/spec/table.md)
+
+$(BENCHES:%=bench-%): bench-%:
+	@mkdir -p build
+	@signoff sim $(CONFIG) $* --corner tt --samples 0 > build/$*.tt.log 2>&1 || { cat build/$*.tt.log; exit 1; }
 
 netlists:
+	@mkdir -p build
 	$(PYTHON) spice/make_array.py
 	$(PYTHON) benches/make_stimulus.py
 
@@ -21,9 +27,18 @@ check-generated: netlists
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; the last line of each is the verdict
+# every configuration in signoff/, whole and at the same time; the last line of each is the verdict
 signoff:
-	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	@status=0; pids=""; logs=$$(mktemp -d); \
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > $$logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; \
+		echo "== signoff run signoff/$${entry#*:}.toml"; cat $$logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 test: check-generated pytest signoff
 

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Time a slice of the function bench on one thread and project the whole run.
 
-The slice is the function bench's own deck, netlist and stimulus, stopped after its first
-ten clock edges (110 ns of 1310 ns). It runs at one corner of signoff/alpzet.limits.toml
+The slice is the ramp half of the function bench, its own deck, netlist and stimulus, stopped
+after its first ten clock edges (110 ns of 660 ns). It runs at one corner of signoff/alpzet.limits.toml
 with that corner's nominal kit models, and the whole run is projected in proportion to the
 simulated time. This is a planning figure, not a check: ngspice's CPU time is printed as read.
 """
@@ -50,24 +50,24 @@ def corner_header(name):
 
 
 def whole_run():
-    """Step and stop time of the function bench's transient, as its stimulus generator wrote them."""
-    found = re.search(r"^tran (\S+) ([0-9.]+)n", (ROOT / "benches/stimulus/function_run.inc").read_text(),
+    """Step, stop time and maximum step of the ramp half's transient, as its stimulus generator wrote them."""
+    found = re.search(r"^tran (\S+) ([0-9.]+)n(.*)$", (ROOT / "benches/stimulus/function_ramp_run.inc").read_text(),
                       re.M)
     if not found:
-        raise SystemExit("error: no tran line in benches/stimulus/function_run.inc")
-    return found.group(1), float(found.group(2))
+        raise SystemExit("error: no tran line in benches/stimulus/function_ramp_run.inc")
+    return found.group(1), float(found.group(2)), found.group(3)
 
 
-def slice_deck(header_path, step):
-    text = (ROOT / "benches/function.sp").read_text()
+def slice_deck(header_path, step, rest):
+    text = (ROOT / "benches/function_ramp.sp").read_text()
     netlist, control = text.split(".control", 1)
     title, body = netlist.split("\n", 1)
-    body = body.replace(".include ", f".include {ROOT}/benches/", 3).replace(
+    body = body.replace(".include ", f".include {ROOT}/benches/").replace(
         f"{ROOT}/benches/../", f"{ROOT}/")
     saves = [line for line in control.splitlines() if line.startswith(("set ", "save "))]
     return (f"{title}, first {SLICE_NS:.0f} ns\n.include {header_path}\n{body}"
             ".control\n" + "\n".join(saves) +
-            f"\ntran {step} {SLICE_NS:.0f}n\nrusage all\n.endc\n.end\n")
+            f"\ntran {step} {SLICE_NS:.0f}n{rest}\nrusage all\n.endc\n.end\n")
 
 
 def main(argv=None):
@@ -80,8 +80,8 @@ def main(argv=None):
     header = run_dir / "header.spice"
     header.write_text(corner_header(args.corner))
     deck = run_dir / "slice.sp"
-    step, stop_ns = whole_run()
-    deck.write_text(slice_deck(header, step))
+    step, stop_ns, rest = whole_run()
+    deck.write_text(slice_deck(header, step, rest))
     # the kit's start-up file loads its compiled device models
     kit_root = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     shutil.copy(kit_root / "libs.tech/ngspice/.spiceinit", run_dir / ".spiceinit")

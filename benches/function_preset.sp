@@ -1,0 +1,25 @@
+checkerboard preset by .ic, its inverse written over it and read back at 100 MHz
+.include ../spice/alpzet.sp
+.include bench_cells.sp
+.include stimulus/function_preset_sources.inc
+.include macro_dut.inc
+.option klu
+
+* the leakage bench's standby state: checkerboard in every cell, 0 in every output latch
+.include stimulus/leakage_state.inc
+
+.control
+set num_threads=1
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.sae) v(xdut.wlen)
+.include stimulus/function_preset_run.inc
+
+if missing = 0
+  echo "wlen_after_read_mv = $&wlen_after_read_mv"
+  echo "scored_bits = $&scored"
+  echo "wrong_bits = $&errors"
+else
+  echo "error: $&missing measures failed"
+end
+rusage all
+.endc
+.end

@@ -1,0 +1,22 @@
+checkerboard written from the supply ramp and read back at 100 MHz
+.include ../spice/alpzet.sp
+.include bench_cells.sp
+.include stimulus/function_ramp_sources.inc
+.include macro_dut.inc
+.option klu
+
+.control
+set num_threads=1
+save v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.wl15) v(xdut.d0)
+.include stimulus/function_ramp_run.inc
+
+if missing = 0
+  echo "wl_to_data_ns = $&wl_to_data_ns"
+  echo "scored_bits = $&scored"
+  echo "wrong_bits = $&errors"
+else
+  echo "error: $&missing measures failed"
+end
+rusage all
+.endc
+.end
