@@ -2,8 +2,10 @@ PYTHON ?= python3
 CONFIG := signoff/alpzet.toml
 BENCHES := snm write sense access leakage power function
 GENERATED := spice/alpzet_array.sp benches/stimulus
+CROSSING_BENCHES := snm write sense access leakage
+CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
 
-.PHONY: all netlists check-generated pytest signoff test slice clean $(BENCHES:%=bench-%)
+.PHONY: all netlists check-generated pytest signoff test crossings slice clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
 
 # every bench once at the typical corner, side by side; each signoff sim keeps its own run folder
 all: netlists
@@ -41,6 +43,19 @@ signoff:
 	exit $$status
 
 test: check-generated pytest signoff
+
+# each block's shortest bench once at each crossing corner, outside CI; logs in build/crossings/
+
+crossings: netlists
+	@mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -j $(words $(CROSSING_BENCHES)) $(CROSSING_BENCHES:%=crossing-%)
+	@for log in build/crossings/*.log; do echo "== $$log"; grep -v "^Not a sign-off" $$log | tail -n 4; done
+
+$(CROSSING_BENCHES:%=crossing-%): crossing-%:
+	@for corner in $(CROSSING_CORNERS); do \
+		signoff sim crossings/alpzet_crossings.toml $* --corner $$corner --samples 0 \
+			> build/crossings/$*.$$corner.log 2>&1 || echo "error: $* at $$corner failed"; \
+	done
 
 # CPU time of ten clock cycles of the function bench at ss on one thread, and the projected run
 slice: netlists
