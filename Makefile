@@ -1,9 +1,11 @@
 PYTHON ?= python3
+# klayout.db comes with the kit's own python
+PYTHON_EXE ?= python3
 CONFIG := signoff/alpzet.toml
 BENCHES := snm write sense access leakage power function
 GENERATED := spice/alpzet_array.sp benches/stimulus
 
-.PHONY: all netlists check-generated pytest signoff test slice clean
+.PHONY: all netlists layout check-generated pytest signoff test slice clean
 
 all: netlists
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
@@ -12,6 +14,10 @@ all: netlists
 netlists:
 	$(PYTHON) spice/make_array.py
 	$(PYTHON) benches/make_stimulus.py
+
+layout:
+	$(PYTHON_EXE) layout/bitcell.py build/gds/alpzet_bitcell.gds
+	$(PYTHON_EXE) layout/array.py build/gds/alpzet_array.gds
 
 # the committed netlists must be exactly what their generators type out
 check-generated: netlists

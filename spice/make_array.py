@@ -1,15 +1,11 @@
 #!/usr/bin/env python3
-"""Types out spice/alpzet_array.sp, the 16x16 bitcell array with estimated wire loads."""
+"""Types out spice/alpzet_array.sp, the 16x16 bitcell array."""
 
 import sys
 from pathlib import Path
 
 ROWS = 16
 COLUMNS = 16
-
-# estimated from a 2.6 um by 1.9 um cell at 0.2 fF/um, plus the run into the periphery
-BITLINE_WIRE_FF = 8.0
-WORDLINE_WIRE_FF = 10.0
 
 
 def ports():
@@ -35,19 +31,6 @@ def netlist():
     for r in range(ROWS):
         for c in range(COLUMNS):
             lines.append(f"xc{r}_{c} bl{c} blb{c} wl{r} q{r}_{c} qb{r}_{c} vdd vss alpzet_bitcell")
-
-    lines.append(f"* estimated bitline wire, {BITLINE_WIRE_FF:g} fF split over both ends")
-    half = BITLINE_WIRE_FF / 2
-    for c in range(COLUMNS):
-        for line in (f"bl{c}", f"blb{c}"):
-            lines.append(f"c{line}_near {line} vss {half:g}f")
-            lines.append(f"c{line}_far {line} vss {half:g}f")
-
-    lines.append(f"* estimated wordline wire, {WORDLINE_WIRE_FF:g} fF split over both ends")
-    half = WORDLINE_WIRE_FF / 2
-    for r in range(ROWS):
-        lines.append(f"cwl{r}_near wl{r} vss {half:g}f")
-        lines.append(f"cwl{r}_far wl{r} vss {half:g}f")
 
     lines.append(".ends")
     return "\n".join(lines) + "\n"
