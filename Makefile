@@ -1,5 +1,5 @@
 PYTHON ?= python3
-# klayout.db comes with the kit's own python
+# klayout.db is in the EDA python
 PYTHON_EXE ?= python3
 CONFIG := signoff/alpzet.toml
 BENCHES := snm write sense access leakage power function
@@ -7,7 +7,7 @@ GENERATED := spice/alpzet_array.sp benches/stimulus
 
 .PHONY: all netlists layout check-generated pytest signoff test slice clean
 
-all: netlists
+all: netlists layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 	@cat build/signoff/alpzet.sim.*/spec/table.md
 
@@ -28,7 +28,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole; the last line of each is the verdict
-signoff:
+signoff: layout
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 test: check-generated pytest signoff
