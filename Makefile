@@ -3,9 +3,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/alpzet.toml
 BENCHES := snm write sense access leakage power function
-GENERATED := spice/alpzet_array.sp benches/stimulus
+GENERATED := spice/alpzet_array.sp benches/stimulus benches/array_leakage_state.inc benches/array_leakage_run.inc
 
-.PHONY: all netlists layout check-generated pytest signoff test slice clean
+.PHONY: all netlists layout plots check-generated pytest signoff test slice clean
 
 all: netlists layout
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
@@ -14,10 +14,14 @@ all: netlists layout
 netlists:
 	$(PYTHON) spice/make_array.py
 	$(PYTHON) benches/make_stimulus.py
+	$(PYTHON) benches/make_array_leakage.py
 
 layout:
 	$(PYTHON_EXE) layout/bitcell.py build/gds/alpzet_bitcell.gds
 	$(PYTHON_EXE) layout/array.py build/gds/alpzet_array.gds
+
+plots: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 # the committed netlists must be exactly what their generators type out
 check-generated: netlists
