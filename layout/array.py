@@ -12,9 +12,9 @@ import bitcell  # noqa: E402
 ROWS = 16
 COLUMNS = 16
 
-# column c: bl{c} and blb{c}; row r: wl{r}
-BITLINE_X = 0.605
-WORDLINE_Y = 0.78
+# column c carries bl{c} and blb{c}, row r carries wl{r}
+BITLINE_X = bitcell.LABELS["bl"][0]
+WORDLINE_Y = bitcell.LABELS["wl"][1]
 LABEL_Y = 0.2
 
 # the cells join vdd only along a column, so a bus under row 0 joins the columns

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-# cell pitch in um; shapes on the edges are shared with the mirrored neighbours
+# cell pitch in um, with the edge shapes shared by the mirrored neighbours
 WIDTH = 3.63
 HEIGHT = 1.28
 
@@ -21,8 +21,8 @@ TEXT = {"metal1": (8, 25), "metal2": (10, 25), "metal3": (30, 25)}
 CONT = 0.16
 VIA = 0.19
 
-# left half of the cell: bitline side, pull-down, access device and the first inverter;
-# the right half is the same drawing turned by 180 degrees about the cell centre
+# Only the bl half of the cell is listed. The blb half is the same drawing turned by 180 degrees
+# about the cell centre.
 BOXES = {
     "activ": [
         (0.27, -0.15, 0.77, 0.64),      # pull-down, 0.50 wide
@@ -43,7 +43,7 @@ BOXES = {
         (-0.15, 0.885, 0.86, 1.035),    # wordline, 0.15 over the access device
     ],
     "psd": [
-        (1.185, -0.33, 1.935, 0.97),    # pull-up; its edge at 1.935 forms the abutted tie
+        (1.185, -0.33, 1.935, 0.97),    # pull-up, with the abutted well tie beyond its edge
         (-0.23, 0.96, 0.23, 1.60),      # substrate tie
     ],
     "nwell": [(1.10, -0.46, 2.53, HEIGHT + 0.46)],
