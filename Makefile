@@ -1,14 +1,16 @@
 PYTHON ?= python3
+# klayout.db is in the EDA python
+PYTHON_EXE ?= python3
 CONFIG := signoff/alpzet.toml
 BENCHES := snm write sense access leakage power function
-GENERATED := spice/alpzet_array.sp benches/stimulus
+GENERATED := spice/alpzet_array.sp benches/stimulus benches/array_leakage_state.inc benches/array_leakage_run.inc
 CROSSING_BENCHES := snm write sense access leakage
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
 
-.PHONY: all netlists check-generated pytest signoff test crossings slice clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
+.PHONY: all netlists layout plots check-generated pytest signoff test crossings slice clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
 
 # every bench once at the typical corner, side by side; each signoff sim keeps its own run folder
-all: netlists
+all: netlists layout
 	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(BENCHES:%=bench-%)
 	@cat $(BENCHES:%=build/signoff/alpzet.sim.%/spec/table.md)
 
@@ -20,6 +22,14 @@ netlists:
 	@mkdir -p build
 	$(PYTHON) spice/make_array.py
 	$(PYTHON) benches/make_stimulus.py
+	$(PYTHON) benches/make_array_leakage.py
+
+layout:
+	$(PYTHON_EXE) layout/bitcell.py build/gds/alpzet_bitcell.gds
+	$(PYTHON_EXE) layout/array.py build/gds/alpzet_array.gds
+
+plots: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
 
 # the committed netlists must be exactly what their generators type out
 check-generated: netlists
@@ -30,7 +40,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole and at the same time; the last line of each is the verdict
-signoff:
+signoff: layout
 	@status=0; pids=""; logs=$$(mktemp -d); \
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		name=$$(basename $$config .toml); \
