@@ -2,8 +2,8 @@ standby leakage of the array alone
 .include ../spice/alpzet_bitcell.sp
 .include ../spice/alpzet_array.sp
 
-* The stand-in drivers and precharge run from vdrive, so i(vsupply) is the array's own vdd current.
-* Bitline leakage through the access devices reaches the array from vdrive and is printed apart.
+* The stand-in drivers and precharge run from vdrive. Bitline leakage through the access devices
+* reaches the array from vdrive, so the array's leakage is the sum of both supplies' currents.
 vsupply vdd 0 {vdd}
 vdrive drive 0 {vdd}
 
@@ -19,6 +19,7 @@ set num_threads=1
 
 if lost = 0
   echo "leakage_na_per_bit = $&leakage_na_per_bit"
+  echo "cell_supply_na_per_bit = $&cell_supply_na_per_bit"
   echo "bitline_leakage_na_per_bit = $&bitline_na_per_bit"
 else
   echo "error: $&lost cells lost their state"

@@ -37,8 +37,9 @@ def run():
              "meas tran supply find v(vdd) at=20n",
              "meas tran array_current avg i(vsupply) from=10n to=20n",
              "meas tran drive_current avg i(vdrive) from=10n to=20n",
-             "let leakage_na_per_bit = -array_current / 256 * 1e9",
+             "let cell_supply_na_per_bit = -array_current / 256 * 1e9",
              "let bitline_na_per_bit = -drive_current / 256 * 1e9",
+             "let leakage_na_per_bit = cell_supply_na_per_bit + bitline_na_per_bit",
              "let lost = 0"]
     for row in range(ROWS):
         for column in range(COLUMNS):
