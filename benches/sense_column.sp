@@ -1,4 +1,4 @@
-bitline split at sense enable, driven from the clock through the control block
+bitline split at sense enable, the first read after an idle, driven from the clock through the control block
 .include ../spice/alpzet_bitcell.sp
 .include ../spice/alpzet_rowdec.sp
 .include ../spice/alpzet_colmux.sp
@@ -7,7 +7,33 @@ bitline split at sense enable, driven from the clock through the control block
 .include ../spice/alpzet_delay.sp
 .include ../spice/alpzet_ctrl.sp
 .include bench_cells.sp
-.include stimulus/sense_sources.inc
+
+* The bench starts at full supply from an operating point with every cell and latch set by .ic, which is
+* the end of an idle of any length, so the wordline drivers' shared supply starts from its standby sag.
+* Word 0 is read once: bit 0 holds a 0 and bit 1 a 1, and the rest of each column holds the opposite value.
+vsupply vdd 0 {vdd}
+vbuffers vddb 0 {vdd}
+
+* one read of word 0, inputs valid from 0.8 ns before the clock edge to 0.4 ns after it
+vclk clk_src 0 pwl(0 0 1.5n 0 1.6n {vdd})
+xclk clk_src clk vddb 0 inbuf
+vce ce_src 0 pwl(0 0 0.7n 0 0.8n {vdd} 1.9n {vdd} 2n 0)
+xce ce_src ce vddb 0 inbuf
+vword word_src 0 pwl(0 {vdd} 0.7n {vdd} 0.8n 0 1.9n 0 2n {vdd})
+xwe word_src we vddb 0 inbuf
+xaddr0 word_src addr0 vddb 0 inbuf
+xaddr1 word_src addr1 vddb 0 inbuf
+xaddr2 word_src addr2 vddb 0 inbuf
+xaddr3 word_src addr3 vddb 0 inbuf
+xaddr4 word_src addr4 vddb 0 inbuf
+xdin0 word_src din0 vddb 0 inbuf
+xdin1 word_src din1 vddb 0 inbuf
+xdin2 word_src din2 vddb 0 inbuf
+xdin3 word_src din3 vddb 0 inbuf
+xdin4 word_src din4 vddb 0 inbuf
+xdin5 word_src din5 vddb 0 inbuf
+xdin6 word_src din6 vddb 0 inbuf
+xdin7 word_src din7 vddb 0 inbuf
 
 * control, timing and the row decoder as in the macro
 xctrl clk ce we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
@@ -15,12 +41,10 @@ xctrl clk ce we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6
 xdelay rdstart sae vdd 0 alpzet_delay
 xrowdec a1 a2 a3 a4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alpzet_rowdec
 
-* the measured cell, row 0 and column 0
-xcell bl0 blb0 wl0 q qb vdd 0 alpzet_bitcell
-
-* the rest of row 0, on precharged bitlines
+* row 0: the cells read in columns 0 and 2, the rest on precharged bitlines
+xcell0 bl0 blb0 wl0 q0 qb0 vdd 0 alpzet_bitcell
 xrow1 vdd vdd wl0 rq1 rqb1 vdd 0 alpzet_bitcell
-xrow2 vdd vdd wl0 rq2 rqb2 vdd 0 alpzet_bitcell
+xcell1 bl2 blb2 wl0 q1 qb1 vdd 0 alpzet_bitcell
 xrow3 vdd vdd wl0 rq3 rqb3 vdd 0 alpzet_bitcell
 xrow4 vdd vdd wl0 rq4 rqb4 vdd 0 alpzet_bitcell
 xrow5 vdd vdd wl0 rq5 rqb5 vdd 0 alpzet_bitcell
@@ -36,39 +60,61 @@ xrow14 vdd vdd wl0 rq14 rqb14 vdd 0 alpzet_bitcell
 xrow15 vdd vdd wl0 rq15 rqb15 vdd 0 alpzet_bitcell
 
 * the rest of column 0
-xcol1 bl0 blb0 wl1 cq1 cqb1 vdd 0 alpzet_bitcell
-xcol2 bl0 blb0 wl2 cq2 cqb2 vdd 0 alpzet_bitcell
-xcol3 bl0 blb0 wl3 cq3 cqb3 vdd 0 alpzet_bitcell
-xcol4 bl0 blb0 wl4 cq4 cqb4 vdd 0 alpzet_bitcell
-xcol5 bl0 blb0 wl5 cq5 cqb5 vdd 0 alpzet_bitcell
-xcol6 bl0 blb0 wl6 cq6 cqb6 vdd 0 alpzet_bitcell
-xcol7 bl0 blb0 wl7 cq7 cqb7 vdd 0 alpzet_bitcell
-xcol8 bl0 blb0 wl8 cq8 cqb8 vdd 0 alpzet_bitcell
-xcol9 bl0 blb0 wl9 cq9 cqb9 vdd 0 alpzet_bitcell
-xcol10 bl0 blb0 wl10 cq10 cqb10 vdd 0 alpzet_bitcell
-xcol11 bl0 blb0 wl11 cq11 cqb11 vdd 0 alpzet_bitcell
-xcol12 bl0 blb0 wl12 cq12 cqb12 vdd 0 alpzet_bitcell
-xcol13 bl0 blb0 wl13 cq13 cqb13 vdd 0 alpzet_bitcell
-xcol14 bl0 blb0 wl14 cq14 cqb14 vdd 0 alpzet_bitcell
-xcol15 bl0 blb0 wl15 cq15 cqb15 vdd 0 alpzet_bitcell
+xcol0_1 bl0 blb0 wl1 c0q1 c0qb1 vdd 0 alpzet_bitcell
+xcol0_2 bl0 blb0 wl2 c0q2 c0qb2 vdd 0 alpzet_bitcell
+xcol0_3 bl0 blb0 wl3 c0q3 c0qb3 vdd 0 alpzet_bitcell
+xcol0_4 bl0 blb0 wl4 c0q4 c0qb4 vdd 0 alpzet_bitcell
+xcol0_5 bl0 blb0 wl5 c0q5 c0qb5 vdd 0 alpzet_bitcell
+xcol0_6 bl0 blb0 wl6 c0q6 c0qb6 vdd 0 alpzet_bitcell
+xcol0_7 bl0 blb0 wl7 c0q7 c0qb7 vdd 0 alpzet_bitcell
+xcol0_8 bl0 blb0 wl8 c0q8 c0qb8 vdd 0 alpzet_bitcell
+xcol0_9 bl0 blb0 wl9 c0q9 c0qb9 vdd 0 alpzet_bitcell
+xcol0_10 bl0 blb0 wl10 c0q10 c0qb10 vdd 0 alpzet_bitcell
+xcol0_11 bl0 blb0 wl11 c0q11 c0qb11 vdd 0 alpzet_bitcell
+xcol0_12 bl0 blb0 wl12 c0q12 c0qb12 vdd 0 alpzet_bitcell
+xcol0_13 bl0 blb0 wl13 c0q13 c0qb13 vdd 0 alpzet_bitcell
+xcol0_14 bl0 blb0 wl14 c0q14 c0qb14 vdd 0 alpzet_bitcell
+xcol0_15 bl0 blb0 wl15 c0q15 c0qb15 vdd 0 alpzet_bitcell
 
-* wire loads as estimated for the array
+* the rest of column 2
+xcol2_1 bl2 blb2 wl1 c2q1 c2qb1 vdd 0 alpzet_bitcell
+xcol2_2 bl2 blb2 wl2 c2q2 c2qb2 vdd 0 alpzet_bitcell
+xcol2_3 bl2 blb2 wl3 c2q3 c2qb3 vdd 0 alpzet_bitcell
+xcol2_4 bl2 blb2 wl4 c2q4 c2qb4 vdd 0 alpzet_bitcell
+xcol2_5 bl2 blb2 wl5 c2q5 c2qb5 vdd 0 alpzet_bitcell
+xcol2_6 bl2 blb2 wl6 c2q6 c2qb6 vdd 0 alpzet_bitcell
+xcol2_7 bl2 blb2 wl7 c2q7 c2qb7 vdd 0 alpzet_bitcell
+xcol2_8 bl2 blb2 wl8 c2q8 c2qb8 vdd 0 alpzet_bitcell
+xcol2_9 bl2 blb2 wl9 c2q9 c2qb9 vdd 0 alpzet_bitcell
+xcol2_10 bl2 blb2 wl10 c2q10 c2qb10 vdd 0 alpzet_bitcell
+xcol2_11 bl2 blb2 wl11 c2q11 c2qb11 vdd 0 alpzet_bitcell
+xcol2_12 bl2 blb2 wl12 c2q12 c2qb12 vdd 0 alpzet_bitcell
+xcol2_13 bl2 blb2 wl13 c2q13 c2qb13 vdd 0 alpzet_bitcell
+xcol2_14 bl2 blb2 wl14 c2q14 c2qb14 vdd 0 alpzet_bitcell
+xcol2_15 bl2 blb2 wl15 c2q15 c2qb15 vdd 0 alpzet_bitcell
+
+* wire loads as estimated for the array, and the unselected column of each pair
 cbl0 bl0 0 8f
 cblb0 blb0 0 8f
-cwl0 wl0 0 10f
-
-* the unselected column of the pair
+cbl2 bl2 0 8f
+cblb2 blb2 0 8f
 cbl1 bl1 0 30f
 cblb1 blb1 0 30f
+cbl3 bl3 0 30f
+cblb3 blb3 0 30f
+cwl0 wl0 0 10f
 
-* bit 0 periphery
-xmux bl0 blb0 bl1 blb1 pre_b rsel0_b rsel1_b wsel0 wsel1 sa sab wd wdb vdd 0 alpzet_colmux
-xwdrv d0 wen wd wdb vdd 0 alpzet_wdrv
-xsense0 sa sab sae dout0 vdd 0 alpzet_sense
+* bits 0 and 1
+xmux0 bl0 blb0 bl1 blb1 pre_b rsel0_b rsel1_b wsel0 wsel1 sa0 sab0 wd0 wdb0 vdd 0 alpzet_colmux
+xwdrv0 d0 wen wd0 wdb0 vdd 0 alpzet_wdrv
+xsense0 sa0 sab0 sae dout0 vdd 0 alpzet_sense
 xload0 dout0 0 doutload
+xmux1 bl2 blb2 bl3 blb3 pre_b rsel0_b rsel1_b wsel0 wsel1 sa1 sab1 wd1 wdb1 vdd 0 alpzet_colmux
+xwdrv1 d1 wen wd1 wdb1 vdd 0 alpzet_wdrv
+xsense1 sa1 sab1 sae dout1 vdd 0 alpzet_sense
+xload1 dout1 0 doutload
 
-* the other seven sense amplifiers on sae
-xsense1 vdd vdd sae dummy1 vdd 0 alpzet_sense
+* the other six sense amplifiers on sae
 xsense2 vdd vdd sae dummy2 vdd 0 alpzet_sense
 xsense3 vdd vdd sae dummy3 vdd 0 alpzet_sense
 xsense4 vdd vdd sae dummy4 vdd 0 alpzet_sense
@@ -76,10 +122,56 @@ xsense5 vdd vdd sae dummy5 vdd 0 alpzet_sense
 xsense6 vdd vdd sae dummy6 vdd 0 alpzet_sense
 xsense7 vdd vdd sae dummy7 vdd 0 alpzet_sense
 
+* stored data
+.ic v(q0)=0 v(qb0)={vdd} v(q1)={vdd} v(qb1)=0
+.ic v(c0q1)={vdd} v(c0qb1)=0 v(c0q2)={vdd} v(c0qb2)=0 v(c0q3)={vdd} v(c0qb3)=0
+.ic v(c0q4)={vdd} v(c0qb4)=0 v(c0q5)={vdd} v(c0qb5)=0 v(c0q6)={vdd} v(c0qb6)=0
+.ic v(c0q7)={vdd} v(c0qb7)=0 v(c0q8)={vdd} v(c0qb8)=0 v(c0q9)={vdd} v(c0qb9)=0
+.ic v(c0q10)={vdd} v(c0qb10)=0 v(c0q11)={vdd} v(c0qb11)=0 v(c0q12)={vdd} v(c0qb12)=0
+.ic v(c0q13)={vdd} v(c0qb13)=0 v(c0q14)={vdd} v(c0qb14)=0 v(c0q15)={vdd} v(c0qb15)=0
+.ic v(c2qb1)={vdd} v(c2q1)=0 v(c2qb2)={vdd} v(c2q2)=0 v(c2qb3)={vdd} v(c2q3)=0
+.ic v(c2qb4)={vdd} v(c2q4)=0 v(c2qb5)={vdd} v(c2q5)=0 v(c2qb6)={vdd} v(c2q6)=0
+.ic v(c2qb7)={vdd} v(c2q7)=0 v(c2qb8)={vdd} v(c2q8)=0 v(c2qb9)={vdd} v(c2q9)=0
+.ic v(c2qb10)={vdd} v(c2q10)=0 v(c2qb11)={vdd} v(c2q11)=0 v(c2qb12)={vdd} v(c2q12)=0
+.ic v(c2qb13)={vdd} v(c2q13)=0 v(c2qb14)={vdd} v(c2q14)=0 v(c2qb15)={vdd} v(c2q15)=0
+.ic v(rq1)=0 v(rqb1)={vdd} v(rq3)=0 v(rqb3)={vdd} v(rq4)=0 v(rqb4)={vdd} v(rq5)=0 v(rqb5)={vdd}
+.ic v(rq6)=0 v(rqb6)={vdd} v(rq7)=0 v(rqb7)={vdd} v(rq8)=0 v(rqb8)={vdd} v(rq9)=0 v(rqb9)={vdd}
+.ic v(rq10)=0 v(rqb10)={vdd} v(rq11)=0 v(rqb11)={vdd} v(rq12)=0 v(rqb12)={vdd} v(rq13)=0 v(rqb13)={vdd}
+.ic v(rq14)=0 v(rqb14)={vdd} v(rq15)=0 v(rqb15)={vdd}
+.ic v(xsense0.q)=0 v(xsense0.qn)={vdd} v(xsense1.q)=0 v(xsense1.qn)={vdd} v(xsense2.q)=0 v(xsense2.qn)={vdd}
+.ic v(xsense3.q)=0 v(xsense3.qn)={vdd} v(xsense4.q)=0 v(xsense4.qn)={vdd} v(xsense5.q)=0 v(xsense5.qn)={vdd}
+.ic v(xsense6.q)=0 v(xsense6.qn)={vdd} v(xsense7.q)=0 v(xsense7.qn)={vdd}
+.ic v(wd0)={vdd} v(wdb0)={vdd} v(wd1)={vdd} v(wdb1)={vdd}
+
+.csparam half={vdd/2}
+
+* A relative tolerance of 1e-4 makes the split independent of the step cap (0.5 ns and 0.05 ns agree),
+* while the default 1e-3 moves it by 3 %. The operating point goes straight to source stepping,
+* because Newton from zero never converges here and gmin stepping takes longer.
+.option reltol=1e-4 noopiter gminsteps=0
+
 .control
 set num_threads=1
-save v(vdd) v(sae) v(sa) v(sab)
-.include stimulus/sense_run.inc
+save v(sae) v(sa0) v(sab0) v(sa1) v(sab1) v(xrowdec.vwl)
+let stop_level = 1.8 * half
+stop when v(sae) > $&stop_level
+tran 0.5n 6n
+let sae_up = -1
+meas tran sae_up when v(sae)=$&half rise=1
+if sae_up < 0
+  echo "error: sae never rose"
+  quit 1
+end
+meas tran vwl_standby find v(xrowdec.vwl) at=0
+meas tran sa0_at_sae find v(sa0) at=$&sae_up
+meas tran sab0_at_sae find v(sab0) at=$&sae_up
+meas tran sa1_at_sae find v(sa1) at=$&sae_up
+meas tran sab1_at_sae find v(sab1) at=$&sae_up
+let split0_mv = (sab0_at_sae - sa0_at_sae) * 1e3
+let split1_mv = (sa1_at_sae - sab1_at_sae) * 1e3
+let sae_ns = sae_up * 1e9
+echo "sae_ns = $&sae_ns"
+echo "vwl_standby_v = $&vwl_standby"
 echo "split0_mv = $&split0_mv"
 echo "split1_mv = $&split1_mv"
 .endc

@@ -1,85 +1,112 @@
-sense amplifier offset and read delay
+sense amplifier offset through the column mux, fired by the delay chain
+.include ../spice/alpzet_bitcell.sp
+.include ../spice/alpzet_colmux.sp
 .include ../spice/alpzet_sense.sp
+.include ../spice/alpzet_delay.sp
+.include bench_cells.sp
 
-* bitline pair
-* The first read takes dpre and the second din. Each step presets dout with a
-* large zero, so a one is read as dout rising whatever the last run left.
-.param din=0
-.param dpre=-0.15
-.param vcm={vdd-0.06}
+* The bitline pair is precharged, released and pulled to the differential din (sa minus sab) through
+* 10 kohm from the bench, so the kickback of the latch reaches the bitlines through the read mux as in a read.
+* The high side stays at VDD, as in a read.
 .csparam half={vdd/2}
+vsupply vdd 0 {vdd}
+vbuffers vddb 0 {vdd}
+vpre pre_src 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+xpre pre_src pre_b vddb 0 inbuf
+vread read_src 0 pwl(0 0 1.4n 0 1.5n {vdd})
+xread read_src rdstart vddb 0 inbuf
+vbl bl_src 0 pwl(0 {vdd} 0.3n {vdd} 0.5n {vdd})
+vblb blb_src 0 pwl(0 {vdd} 0.3n {vdd} 0.5n {vdd})
+rbl bl_src bl0 10k
+rblb blb_src blb0 10k
 
-vvdd vdd 0 {vdd}
-vsae sae_src 0 pulse(0 {vdd} 0.3n 100p 100p 0.8n 3.7n)
-rsae sae_src sae 1k
-vsa sa_src 0 pwl(0 {vcm+dpre/2} 1.4n {vcm+dpre/2} 1.5n {vcm+din/2})
-vsab sab_src 0 pwl(0 {vcm-dpre/2} 1.4n {vcm-dpre/2} 1.5n {vcm-din/2})
-rsa sa_src sa 10k
-rsab sab_src sab 10k
-xcsa sa 0 cap_cmim w=3.6u l=3.6u
-xcsab sab 0 cap_cmim w=3.6u l=3.6u
+* column 0 with its 16 cells, the wordlines low
+xcol0 bl0 blb0 0 q0 qb0 vdd 0 alpzet_bitcell
+xcol1 bl0 blb0 0 q1 qb1 vdd 0 alpzet_bitcell
+xcol2 bl0 blb0 0 q2 qb2 vdd 0 alpzet_bitcell
+xcol3 bl0 blb0 0 q3 qb3 vdd 0 alpzet_bitcell
+xcol4 bl0 blb0 0 q4 qb4 vdd 0 alpzet_bitcell
+xcol5 bl0 blb0 0 q5 qb5 vdd 0 alpzet_bitcell
+xcol6 bl0 blb0 0 q6 qb6 vdd 0 alpzet_bitcell
+xcol7 bl0 blb0 0 q7 qb7 vdd 0 alpzet_bitcell
+xcol8 bl0 blb0 0 q8 qb8 vdd 0 alpzet_bitcell
+xcol9 bl0 blb0 0 q9 qb9 vdd 0 alpzet_bitcell
+xcol10 bl0 blb0 0 q10 qb10 vdd 0 alpzet_bitcell
+xcol11 bl0 blb0 0 q11 qb11 vdd 0 alpzet_bitcell
+xcol12 bl0 blb0 0 q12 qb12 vdd 0 alpzet_bitcell
+xcol13 bl0 blb0 0 q13 qb13 vdd 0 alpzet_bitcell
+xcol14 bl0 blb0 0 q14 qb14 vdd 0 alpzet_bitcell
+xcol15 bl0 blb0 0 q15 qb15 vdd 0 alpzet_bitcell
+cbl0 bl0 0 8f
+cblb0 blb0 0 8f
 
+* the unselected column of the pair
+cbl1 bl1 0 30f
+cblb1 blb1 0 30f
+
+* column 0 selected for a read, write mux off
+xmux bl0 blb0 bl1 blb1 pre_b 0 vdd 0 0 sa sab vdd vdd vdd 0 alpzet_colmux
+
+xdelay rdstart sae vdd 0 alpzet_delay
 xsa sa sab sae dout vdd 0 alpzet_sense
-xload dout 0 cap_cmim w=3.12u l=3.12u
+xload dout 0 doutload
+
+* the sae gates of the other seven sense amplifiers
+* Sized by the edge: sae rises from 20 to 80 % in 123 ps here and in 122 ps in the column bench
+* with seven real amplifiers (typical corner, no mismatch).
+xcsae sae 0 cap_cmim w=5.7u l=5.7u
+
+* cells alternate, so their leakage on the pair is balanced
+.ic v(qb0)={vdd} v(q0)=0 v(q1)={vdd} v(qb1)=0 v(qb2)={vdd} v(q2)=0 v(q3)={vdd} v(qb3)=0
+.ic v(qb4)={vdd} v(q4)=0 v(q5)={vdd} v(qb5)=0 v(qb6)={vdd} v(q6)=0 v(q7)={vdd} v(qb7)=0
+.ic v(qb8)={vdd} v(q8)=0 v(q9)={vdd} v(qb9)=0 v(qb10)={vdd} v(q10)=0 v(q11)={vdd} v(qb11)=0
+.ic v(qb12)={vdd} v(q12)=0 v(q13)={vdd} v(qb13)=0 v(qb14)={vdd} v(q14)=0 v(q15)={vdd} v(qb15)=0
+.ic v(xsa.q)=0 v(xsa.qn)={vdd}
+
+.option reltol=1e-4 noopiter gminsteps=0
 
 .control
 set num_threads=1
-option noinit
-* trim search
-* A failed meas leaves the -1 set before it, which is caught below.
+save v(sae) v(sa) v(sab) v(xsa.qa) v(xsa.qb)
+
+* trim search over +-64 mV, 1 mV at the end
+* The pair's sources are altered in place, which saves loading the circuit again at each step.
+let top = 2 * half
 set lo = -0.064
 set hi = 0.064
 set step = 1
 repeat 7
   let mid = ($lo + $hi) / 2
-  alterparam din = $&mid
-  reset
-  tran 5p 5.6n
-  let level = -1
-  meas tran level find v(dout) at=5.5n
-  if level < -0.5
-    echo "error: dout not measured at step $step"
+  let bl_level = top + mid * (mid lt 0)
+  let blb_level = top - mid * (mid gt 0)
+  alter @vbl[pwl] = [ 0 $&top 0.3n $&top 0.5n $&bl_level ]
+  alter @vblb[pwl] = [ 0 $&top 0.3n $&top 0.5n $&blb_level ]
+  let low = 0.1 * top
+  stop when v(xsa.qa) < $&low
+  stop when v(xsa.qb) < $&low
+  tran 0.05n 3.25n
+  let last = length(time) - 1
+  let level = v(xsa.qb)[last] - v(xsa.qa)[last]
+  if abs(level) < low
+    echo "error: latch not resolved at step $step"
     quit 1
   end
-  if level > half
+  if level > 0
     set hi = "$&mid"
   else
     set lo = "$&mid"
   end
   let next = $step + 1
   set step = "$&next"
+  delete all
   destroy all
 end
+
 let offset = -1000 * ($lo + $hi) / 2
 if abs(offset) > 63
   echo "error: offset beyond the search range"
   quit 1
 end
 echo "offset_mv = $&offset"
-
-
-* read delay with a 100 mV split, both directions
-alterparam dpre = -0.15
-alterparam din = 0.1
-reset
-tran 5p 5.6n
-let rise = -1
-meas tran rise trig v(sae) val=$&half rise=1 td=3.5n targ v(dout) val=$&half rise=1 td=3.5n
-set rise_delay = "$&rise"
-alterparam dpre = 0.15
-alterparam din = -0.1
-reset
-tran 5p 5.6n
-let fall = -1
-meas tran fall trig v(sae) val=$&half rise=1 td=3.5n targ v(dout) val=$&half fall=1 td=3.5n
-if $rise_delay < 0 or fall < 0
-  echo "error: read delay not measured"
-  quit 1
-end
-let delay = 1e9 * fall
-if $rise_delay > fall
-  let delay = 1e9 * $rise_delay
-end
-echo "sae_to_dout_ns = $&delay"
 .endc
 .end
