@@ -11,7 +11,7 @@ sense amplifier offset through the column mux, fired by the delay chain
 .csparam half={vdd/2}
 vsupply vdd 0 {vdd}
 vbuffers vddb 0 {vdd}
-vpre pre_src 0 pwl(0 {vdd} 0.2n {vdd} 0.3n 0)
+vpre pre_src 0 pwl(0 0 0.2n 0 0.3n {vdd})
 xpre pre_src pre_b vddb 0 inbuf
 vread read_src 0 pwl(0 0 1.4n 0 1.5n {vdd})
 xread read_src rdstart vddb 0 inbuf
@@ -69,11 +69,16 @@ xcsae sae 0 cap_cmim w=5.7u l=5.7u
 set num_threads=1
 save v(sae) v(sa) v(sab) v(xsa.qa) v(xsa.qb)
 
-* trim search over +-64 mV, 1 mV at the end
+* trim search over +-64 mV at the sources, 1 mV at the end
 * The pair's sources are altered in place, which saves loading the circuit again at each step.
+* The offset is taken from sa minus sab where sae crosses half supply, as the split is in the column
+* bench, so the pair's settling and the latch's kickback do not enter it.
 let top = 2 * half
+let low = 0.1 * top
 set lo = -0.064
 set hi = 0.064
+let lo_seen = -0.064
+let hi_seen = 0.064
 set step = 1
 repeat 7
   let mid = ($lo + $hi) / 2
@@ -81,10 +86,20 @@ repeat 7
   let blb_level = top - mid * (mid gt 0)
   alter @vbl[pwl] = [ 0 $&top 0.3n $&top 0.5n $&bl_level ]
   alter @vblb[pwl] = [ 0 $&top 0.3n $&top 0.5n $&blb_level ]
-  let low = 0.1 * top
   stop when v(xsa.qa) < $&low
   stop when v(xsa.qb) < $&low
   tran 0.05n 3.25n
+
+  let sae_up = -1
+  meas tran sae_up when v(sae)=$&half rise=1
+  if sae_up < 0
+    echo "error: sae never rose at step $step"
+    quit 1
+  end
+  meas tran sa_at_sae find v(sa) at=$&sae_up
+  meas tran sab_at_sae find v(sab) at=$&sae_up
+  let seen = sa_at_sae - sab_at_sae
+
   let last = length(time) - 1
   let level = v(xsa.qb)[last] - v(xsa.qa)[last]
   if abs(level) < low
@@ -93,8 +108,10 @@ repeat 7
   end
   if level > 0
     set hi = "$&mid"
+    let hi_seen = seen
   else
     set lo = "$&mid"
+    let lo_seen = seen
   end
   let next = $step + 1
   set step = "$&next"
@@ -102,11 +119,14 @@ repeat 7
   destroy all
 end
 
-let offset = -1000 * ($lo + $hi) / 2
-if abs(offset) > 63
+let centre = 1000 * ($lo + $hi) / 2
+if abs(centre) > 63
   echo "error: offset beyond the search range"
   quit 1
 end
+let offset = -1000 * (lo_seen + hi_seen) / 2
+let resolution = 1000 * (hi_seen - lo_seen)
+echo "offset_resolution_mv = $&resolution"
 echo "offset_mv = $&offset"
 .endc
 .end
