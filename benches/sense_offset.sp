@@ -63,7 +63,7 @@ xcsae sae 0 cap_cmim w=5.7u l=5.7u
 .ic v(qb12)={vdd} v(q12)=0 v(q13)={vdd} v(qb13)=0 v(qb14)={vdd} v(q14)=0 v(q15)={vdd} v(qb15)=0
 .ic v(xsa.q)=0 v(xsa.qn)={vdd}
 
-.option reltol=1e-4 noopiter gminsteps=0
+.option reltol=1e-4 noopiter
 
 .control
 set num_threads=1
