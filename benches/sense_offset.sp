@@ -90,15 +90,15 @@ repeat 7
   stop when v(xsa.qb) < $&low
   tran 0.05n 3.25n
 
-  let sae_up = -1
-  meas tran sae_up when v(sae)=$&half rise=1
-  if sae_up < 0
+  let fired = -1
+  meas tran fired when v(sae)=$&half rise=1
+  if fired < 0
     echo "error: sae never rose at step $step"
     quit 1
   end
-  meas tran sa_at_sae find v(sa) at=$&sae_up
-  meas tran sab_at_sae find v(sab) at=$&sae_up
-  let seen = sa_at_sae - sab_at_sae
+  meas tran sa_fired find v(sa) at=$&fired
+  meas tran sab_fired find v(sab) at=$&fired
+  let seen = sa_fired - sab_fired
 
   let last = length(time) - 1
   let level = v(xsa.qb)[last] - v(xsa.qa)[last]
