@@ -25,8 +25,9 @@ WIDE_RULES = [
     ("tm2_br", (134, 0), 5.0, 50.0, 5.0),
 ]
 
-# a vertex lies on each axis, so Manhattan distances come out exact
-CIRCLE_POINTS = 360
+# A vertex lies on each axis, so Manhattan distances come out exact. Elsewhere the inscribed
+# polygon can overstate a distance by 0.03 %, 6 nm at 20 um.
+CIRCLE_POINTS = 128
 
 
 class LayoutError(Exception):
@@ -93,19 +94,24 @@ def latchup(layout, top):
     if ties.is_empty():
         return None, nplus.count()
 
-    limit = round(TIE_REACH_UM / layout.dbu)
-    outside = nplus - reach(ties, limit)
-    violations = nplus.interacting(outside).count() if not outside.is_empty() else 0
-
-    # bisect on the radius until every part of N+ is covered
+    # grow the radius from small, where the sums are cheap, until every part of N+ is covered, then bisect
     box = (nplus + ties).bbox()
-    low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 1
+    largest = math.ceil(math.hypot(box.width(), box.height())) + 1
+    low, high = 0, min(256, largest)
+    while not (nplus - reach(ties, high)).is_empty():
+        low, high = high, min(2 * high, largest)
     while high - low > 1:
         middle = (low + high) // 2
         if (nplus - reach(ties, middle)).is_empty():
             high = middle
         else:
             low = middle
+
+    violations = 0
+    limit = round(TIE_REACH_UM / layout.dbu)
+    if high >= limit:
+        outside = nplus - reach(ties, limit)
+        violations = nplus.interacting(outside).count()
     return high, violations
 
 
