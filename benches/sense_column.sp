@@ -145,9 +145,10 @@ xsense7 vdd vdd sae dummy7 vdd 0 alpzet_sense
 
 .csparam half={vdd/2}
 
-* A relative tolerance of 1e-4 makes the split independent of the step cap (0.5 ns and 0.05 ns agree),
-* while the default 1e-3 moves it by 3 %. The operating point goes straight to gmin stepping, because
-* Newton from zero never converges here, and source stepping alone failed on 3 of 30 mismatch samples.
+* A relative tolerance of 1e-4 makes the split independent of the step cap (0.5 ns and 0.05 ns agree
+* within 0.4 % at tt and ss), while the default 1e-3 moves it by 3 %. The operating point goes straight
+* to gmin stepping, because Newton from zero never converges here and source stepping alone failed on
+* 3 of 30 mismatch samples.
 .option reltol=1e-4 noopiter
 
 .control

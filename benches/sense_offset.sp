@@ -5,9 +5,8 @@ sense amplifier offset through the column mux, fired by the delay chain
 .include ../spice/alpzet_delay.sp
 .include bench_cells.sp
 
-* The bitline pair is precharged, released and pulled to the differential din (sa minus sab) through
-* 10 kohm from the bench, so the kickback of the latch reaches the bitlines through the read mux as in a read.
-* The high side stays at VDD, as in a read.
+* The pair is precharged, released and pulled apart through 10 kohm from the bench, with the high side
+* left at VDD as in a read, so the latch's kickback reaches the bitlines through the read mux.
 .csparam half={vdd/2}
 vsupply vdd 0 {vdd}
 vbuffers vddb 0 {vdd}
