@@ -238,22 +238,6 @@ def power_run(cycles):
     return "\n".join(lines) + "\n"
 
 
-def sense_cycles():
-    """Word 0 on row 0 and column 0: write a 0 and read it, then a 1."""
-    return [(1, 0, 0x00, False), (0, 0, 0x00, False), (1, 0, 0xFF, False), (0, 0, 0xFF, False)]
-
-
-def sense_run(cycles):
-    """Bitline split at the rising edge of sense enable, each positive in the direction of the data read."""
-    lines = [HEADER.rstrip(), transient(cycles, 0.05), *supply_lines()]
-    for cycle, name, sign in ((1, "split0", -1), (3, "split1", 1)):
-        lines += [f"meas tran sae{cycle} when v(sae)=$&half rise=1 from={edge_ns(cycle):g}n",
-                  f"meas tran sa{cycle} find v(sa) at=$&sae{cycle}",
-                  f"meas tran sab{cycle} find v(sab) at=$&sae{cycle}",
-                  f"let {name}_mv = {sign} * (sa{cycle} - sab{cycle}) * 1e3"]
-    return "\n".join(lines) + "\n"
-
-
 def checkerboard_cell(row, column):
     return (row + column) & 1
 
@@ -286,7 +270,7 @@ def leakage_run():
 BENCHES = {"function_ramp": (function_ramp_cycles, function_ramp_run),
            "function_preset": (function_preset_cycles, function_preset_run),
            "access": (access_cycles, access_run),
-           "power": (power_cycles, power_run), "sense": (sense_cycles, sense_run)}
+           "power": (power_cycles, power_run)}
 
 
 # benches that start at full supply from a state set by .ic
