@@ -70,3 +70,56 @@ Sixteen wordline drivers sized for a 0.1 ns edge leaked about 1.1 uA at ff, 110 
 off pull-ups. Their sources sit on a local rail behind one header device that is off while WLEN is
 low, which brings the decoder to 148 nA. The wordline rises 0.34 ns after WLEN at ss, over the
 0.25 ns of the first budget, and the access time still meets its stretch limit.
+
+Cell LVS with its rails met only through the substrate
+------------------------------------------------------
+
+The first drawing of the bit cell carried a vss rail on its top edge and another on its bottom
+edge, each shared with the mirrored neighbour. Alone, the cell failed LVS with a device that
+"reaches the rest of its net only through the well or substrate", because nothing but the
+substrate joined the two rails. A Metal4 strap on the cell's edge now joins them, so the cell is
+LVS-clean alone as the analog configuration requires.
+
+Array LVS with a vdd net a column
+---------------------------------
+
+Placed 16 by 16, each column's vdd line was its own net and the array failed LVS against a
+schematic with one vdd port. A Metal3 vdd bus under row 0 now joins every column's vdd line. The
+array's schematic also lost its estimated wire capacitors, which LVS refused as ideal elements and
+which the extraction now replaces.
+
+Rules that set the cell's height
+--------------------------------
+
+Worked out before drawing, from the kit's logic rules: a contact widening close to the pull-up's
+gate breaks the gate-poly to Activ space (Gat.d), so the cell is 1.28 um high, not 1.20 um. A
+separate n-tap was under the minimum Activ area, so the well tie is abutted to each pull-up's
+source. The substrate tie's pSD needed a taller shape for the pSD area rule. The cell pitch is
+3.63 by 1.28 um (4.65 um2), over the 4 um2 aimed at, because each cell has two NMOS to PMOS gaps of
+0.64 um from the NWell rules and a 0.54 um edge strip between mirrored columns for the substrate
+tie and the wordline contact.
+
+Function bench stopped on the supply ramp
+-----------------------------------------
+
+Split into two halves, with KLU and a 0.5 ns maximum step, the function bench on the extracted
+array stopped at ss 3.5 ns into the supply ramp with "timestep too small" (node ``clk``), and the
+deck's guard printed ``error: 258 measures failed``. The first 30 ns of the ramp half, run by hand
+at ss, stopped the same way without KLU and with ``rshunt`` or a larger ``gmin``, and passed with a
+maximum step of 0.25, 0.2 or 0.1 ns (30 to 32 s of CPU each) and with ``reltol=1e-4`` (56 s). Both
+halves now run with KLU at a 0.1 ns maximum step.
+
+Offset deck with its precharge inverted
+---------------------------------------
+
+The first offset deck through the column mux drove ``pre_b`` low instead of high, so the precharge
+held the pair and only about a tenth of the applied differential reached the sense amplifier. 20
+of 30 samples at tt stopped with "offset beyond the search range". ``pre_b`` now rises at 0.2 ns,
+before the pair is driven, and that run was discarded.
+
+Operating point of the sense decks
+----------------------------------
+
+With the cells and latches set by ``.ic`` at full supply, the operating point of the column deck
+failed by source stepping on three of 30 samples at tt ("transient op failed, timestep too
+small"). Both sense decks now use gmin stepping, which costs about 2.5 s a run.
