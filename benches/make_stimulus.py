@@ -110,11 +110,12 @@ def sources(cycles, ramp=True):
     return "\n".join(lines) + "\n"
 
 
-def transient(cycles, step_ns=0.05, max_step_ns=None):
+def transient(cycles, step_ns=0.05, max_step_ns=None, preset=False):
     stop = f"{edge_ns(len(cycles)):g}n"
     if max_step_ns is None:
         return f"tran {step_ns:g}n {stop}"
-    return f"tran {step_ns:g}n {stop} 0 {max_step_ns:g}n"
+    # a preset run starts from its .ic levels with no operating point, which took 400 s at ss and ff
+    return f"tran {step_ns:g}n {stop} 0 {max_step_ns:g}n" + (" uic" if preset else "")
 
 
 def supply_lines():
@@ -159,7 +160,7 @@ def function_ramp_run(cycles):
 
 
 def function_preset_run(cycles):
-    lines = [HEADER.rstrip(), transient(cycles, max_step_ns=FUNCTION_MAX_STEP_NS), *supply_lines(),
+    lines = [HEADER.rstrip(), transient(cycles, max_step_ns=FUNCTION_MAX_STEP_NS, preset=True), *supply_lines(),
              *scored_reads(cycles)]
 
     # the preset word is read and the first inverse write follows, with the inputs turning to it as soon as
