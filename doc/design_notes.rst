@@ -106,8 +106,16 @@ Split into two halves, with KLU and a 0.5 ns maximum step, the function bench on
 array stopped at ss 3.5 ns into the supply ramp with "timestep too small" (node ``clk``), and the
 deck's guard printed ``error: 258 measures failed``. The first 30 ns of the ramp half, run by hand
 at ss, stopped the same way without KLU and with ``rshunt`` or a larger ``gmin``, and passed with a
-maximum step of 0.25, 0.2 or 0.1 ns (30 to 32 s of CPU each) and with ``reltol=1e-4`` (56 s). Both
-halves now run with KLU at a 0.1 ns maximum step.
+maximum step of 0.25, 0.2 or 0.1 ns and with ``reltol=1e-4``. At ff, KLU with a 0.1 ns step still
+stopped both halves (the preset half at its first time point), while the same 30 ns without KLU
+passed at all five corners in 43 to 58 s of CPU. Both halves now run without KLU at a 0.1 ns
+maximum step.
+
+The preset half's operating point, taken at full supply with every cell and output latch set by
+``.ic``, cost 400 to 450 s of CPU at ss and ff (gmin stepping failed twice before source stepping
+found it). The half now starts its transient from the ``.ic`` levels with no operating point
+(``uic``). Its first scored read, word 1 holding 0xFF against output latches preset to 0, came out
+at the rail at ss, tt and ff in 46 to 50 s for the first 30 ns.
 
 Offset deck with its precharge inverted
 ---------------------------------------
