@@ -18,9 +18,17 @@ xrb0 blb0 rsel0_b sab vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 xr1 bl1 rsel1_b sa vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 xrb1 blb1 rsel1_b sab vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 
+* bitline keepers
+* The nmos write mux passes only VDD - Vtn, so the line that stays high in a write is held at VDD
+* by the one across from it. Both are off while the pair is precharged.
+xk0 bl0 blb0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+xkb0 blb0 bl0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+xk1 bl1 blb1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+xkb1 blb1 bl1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+
 * write mux
-xw0 wd wsel0 bl0 vss sg13_lv_nmos w=0.80u l=0.13u ng=1      ; in series with the driver's pull-down, so wider than the cell's access device
-xwb0 wdb wsel0 blb0 vss sg13_lv_nmos w=0.80u l=0.13u ng=1
-xw1 wd wsel1 bl1 vss sg13_lv_nmos w=0.80u l=0.13u ng=1
-xwb1 wdb wsel1 blb1 vss sg13_lv_nmos w=0.80u l=0.13u ng=1
+xw0 wd wsel0 bl0 vss sg13_lv_nmos w=1.20u l=0.13u ng=1      ; in series with the driver's pull-down, so wider than the cell's access device
+xwb0 wdb wsel0 blb0 vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+xw1 wd wsel1 bl1 vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+xwb1 wdb wsel1 blb1 vss sg13_lv_nmos w=1.20u l=0.13u ng=1
 .ends
