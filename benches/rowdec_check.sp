@@ -15,9 +15,10 @@ ra3 sa3 a3 1k
 va4 sa4 0 pwl(0 0 22n 0 22.1n {vdd} 32n {vdd} 32.1n 0 37n 0 37.1n {vdd} 42n {vdd} 42.1n 0 47n 0 47.1n {vdd})
 ra4 sa4 a4 1k
 vwlen swlen 0 pulse(0 {vdd} 13.5n 0.1n 0.1n 2n 5n 8)
+vheader header_b 0 pulse({vdd} 0 13.3n 0.1n 0.1n 2.4n 5n 8)
 rwlen swlen wlen 1k
 
-xdec a1 a2 a3 a4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alpzet_rowdec
+xdec a1 a2 a3 a4 wlen header_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alpzet_rowdec
 
 * 16 cells per wordline, two access gates each, and the wire
 * The cell terminals sit on their own supply so that vdd carries only the decoder current.

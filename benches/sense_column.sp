@@ -11,9 +11,9 @@ bitline split at sense enable, driven from the clock through the control block
 
 * control, timing and the row decoder as in the macro
 xctrl clk ce we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
-+ a1 a2 a3 a4 rsel0_b rsel1_b wsel0 wsel1 pre_b wlen wen rdstart sae d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 alpzet_ctrl
-xdelay rdstart sae vdd 0 alpzet_delay
-xrowdec a1 a2 a3 a4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alpzet_rowdec
++ a1 a2 a3 a4 rsel0_b rsel1_b wsel0 wsel1 pre_b wlen wen rdstart isolate_b cut header_b d0 d1 d2 d3 d4 d5 d6 d7 vdd 0 alpzet_ctrl
+xdelay rdstart sae isolate_b cut vdd 0 alpzet_delay
+xrowdec a1 a2 a3 a4 wlen header_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 alpzet_rowdec
 
 * the measured cell, row 0 and column 0
 xcell bl0 blb0 wl0 q qb vdd 0 alpzet_bitcell

@@ -1,5 +1,5 @@
 .subckt alpzet_ctrl clk ce we addr0 addr1 addr2 addr3 addr4 din0 din1 din2 din3 din4 din5 din6 din7
-+ a1 a2 a3 a4 rsel0_b rsel1_b wsel0 wsel1 pre_b wlen wen rdstart sae d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
++ a1 a2 a3 a4 rsel0_b rsel1_b wsel0 wsel1 pre_b wlen wen rdstart isolate_b cut header_b d0 d1 d2 d3 d4 d5 d6 d7 vdd vss
 
 * clock buffer
 xclk0 clk clk_b vdd vss ctrl_inv wn=0.30u wp=0.60u
@@ -51,26 +51,39 @@ xnov1 nov_b nov vdd vss ctrl_inv wn=0.15u wp=0.30u
 xwlon0 act nov wlon_b vdd vss ctrl_nand2
 xwlon1 wlon_b wlon vdd vss ctrl_inv wn=0.30u wp=0.60u
 
-* wordline enable, cut by sae in a read
-xwlen0 wlon_b sae wlen vdd vss ctrl_nor2
+* wordline enable, cut by the delay chain in a read
+xwlen0 wlon_b cut wlen vdd vss ctrl_nor2 wn=1.20u wp=2.40u
+
+* wordline driver supply
+* The header is on from the start of an access until the delayed wlon has fallen, so the row
+* drivers never start from a sagged supply and vwl is held while a wordline falls.
+xhdr0 act wlon_late hdr_n vdd vss ctrl_nor2
+xhdr1 hdr_n hdr_p vdd vss ctrl_inv wn=0.30u wp=0.60u
+xhdr2 hdr_p header_b vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.15u ; header gate, 13.2 um
 
 * write and read enables
 xwe_b we_l we_lb vdd vss ctrl_inv wn=0.15u wp=0.30u
-xwen0 wlon we_l wen_b vdd vss ctrl_nand2
-xwen1 wen_b wen vdd vss ctrl_inv wn=0.60u wp=1.20u
+* wen is taken from act and nov rather than from wlon, two gates earlier, so the drivers pull
+* the bitline down before the wordline opens the row.
+xwen0 act nov we_l wen_b vdd vss ctrl_nand3
+xwen1 wen_b wen vdd vss ctrl_inv wn=1.50u wp=3.00u          ; 32 driver gates
 xrds0 wlon we_lb rds_b vdd vss ctrl_nand2
 xrds1 rds_b rdstart vdd vss ctrl_inv wn=0.30u wp=0.60u
 
 * column selects
 xa0_b a0 a0_b vdd vss ctrl_inv wn=0.15u wp=0.30u
-xws0 wen a0_b ws0_b vdd vss ctrl_nand2
+* The write mux opens from act, before the wordline, onto wd and wdb still precharged, so a
+* bitline is never left to the cell alone while the driver is off.
+xwse0 act we_l wse_b vdd vss ctrl_nand2
+xwse1 wse_b wse vdd vss ctrl_inv wn=0.60u wp=1.20u
+xws0 wse a0_b ws0_b vdd vss ctrl_nand2
 xws0d ws0_b wsel0 vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.18u ; 16 write-mux gates
-xws1 wen a0 ws1_b vdd vss ctrl_nand2
+xws1 wse a0 ws1_b vdd vss ctrl_nand2
 xws1d ws1_b wsel1 vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.18u
 xrs0 we_lb a0_b rs0 vdd vss ctrl_and2
-xrs0d rs0 rsel0_b vdd vss ctrl_inv wn=0.60u wp=1.20u          ; 16 read-mux gates
+xrs0d rs0 isolate_b rsel0_b vdd vss ctrl_nand2 wn=0.60u wp=1.20u ; 16 read-mux gates, off ahead of sae
 xrs1 we_lb a0 rs1 vdd vss ctrl_and2
-xrs1d rs1 rsel1_b vdd vss ctrl_inv wn=0.60u wp=1.20u
+xrs1d rs1 isolate_b rsel1_b vdd vss ctrl_nand2 wn=0.60u wp=1.20u
 .ends
 
 .subckt ctrl_inv a y vdd vss wn=0.30u wp=0.60u nlength=0.13u plength=0.13u
@@ -78,11 +91,11 @@ xp y a vdd vdd sg13_lv_pmos w={wp} l={plength} ng=1
 xn y a vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 .ends
 
-.subckt ctrl_nand2 a b y vdd vss
-xp1 y a vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
-xp2 y b vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
-xn1 y a mid vss sg13_lv_nmos w=0.60u l=0.13u ng=1
-xn2 mid b vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+.subckt ctrl_nand2 a b y vdd vss wn=0.60u wp=0.60u
+xp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xn1 y a mid vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xn2 mid b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends
 
 .subckt ctrl_nand3 a b c y vdd vss
@@ -99,11 +112,11 @@ xnand a b y_b vdd vss ctrl_nand2
 xinv y_b y vdd vss ctrl_inv wn=0.30u wp=0.60u
 .ends
 
-.subckt ctrl_nor2 a b y vdd vss
-xp1 mid a vdd vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
-xp2 y b mid vdd sg13_lv_pmos w=1.20u l=0.13u ng=1
-xn1 y a vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
-xn2 y b vss vss sg13_lv_nmos w=0.40u l=0.13u ng=1
+.subckt ctrl_nor2 a b y vdd vss wn=0.40u wp=1.20u
+xp1 mid a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xp2 y b mid vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends
 
 .subckt ctrl_nor3 a b c y vdd vss
@@ -120,10 +133,8 @@ xn3 y c vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 * input delay
 * the input is delayed by two slow stages so that it reaches the gate after the latch has closed,
 * which keeps the hold time short against the clock buffer and enable gate
-xd1p d1 d vdd vdd sg13_lv_pmos w=0.30u l=0.25u ng=1
-xd1n d1 d vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
-xd2p d2 d1 vdd vdd sg13_lv_pmos w=0.30u l=0.25u ng=1
-xd2n d2 d1 vss vss sg13_lv_nmos w=0.15u l=0.25u ng=1
+xd1 d d1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xd2 d1 d2 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
 
 * pass gate and storage
 xtn d2 en n vss sg13_lv_nmos w=0.30u l=0.13u ng=1

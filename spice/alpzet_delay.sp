@@ -1,18 +1,32 @@
-.subckt alpzet_delay in sae vdd vss
+.subckt alpzet_delay in sae isolate_b cut vdd vss
 * delay chain
-* Two stages at l=0.20u give a bitline split at SAE of 200 mV at sf, -20 C, 1.08 V, no mismatch,
-* against 135 mV at l=0.13u and 281 mV at l=0.30u (sense bench, 2026-12-25), so the chain is
-* trimmed by length. At 0.20u the sense rows' worst sigma/mean is 0.104 at sf, a Z of 9.6.
+* The chain is trimmed by length. The second stage is at 0.30u since the read mux now isolates
+* the sense nodes ahead of sae: at 0.20u the split at sae fell to 143 mV at ss, and at 0.30u it is
+* 230 mV at ss and 200 mV at sf (access bench, 1.08 V, no mismatch).
 xd1p n1 in vdd vdd sg13_lv_pmos w=0.30u l=0.20u ng=1
 xd1n n1 in vss vss sg13_lv_nmos w=0.15u l=0.20u ng=1
-xd2p n2 n1 vdd vdd sg13_lv_pmos w=0.30u l=0.20u ng=1
-xd2n n2 n1 vss vss sg13_lv_nmos w=0.15u l=0.20u ng=1
+xd2p n2 n1 vdd vdd sg13_lv_pmos w=0.30u l=0.30u ng=1
+xd2n n2 n1 vss vss sg13_lv_nmos w=0.15u l=0.30u ng=1
 
 * sae falls with in, without the chain's delay
 xg1p sae_b n2 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 xg2p sae_b in vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 xg1n sae_b n2 mid vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 xg2n mid in vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
+
+* read mux isolation
+* A copy of sae_b without the buffer's load falls ahead of sae, so the sense nodes leave the
+* bitlines before the latch kicks back.
+xi1p isolate_b n2 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xi2p isolate_b in vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xi1n isolate_b n2 imid vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+xi2n imid in vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+
+* wordline cut
+* Taken after the first stage, because the cut passes five more gates to the wordline and the
+* bitline falls about 1.4 V/ns at ss. The row closes shortly after sae instead of 0.65 ns later.
+xc1p cut n1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+xc1n cut n1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * buffer for eight sense amplifiers
 xbp sae sae_b vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1

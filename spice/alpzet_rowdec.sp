@@ -42,7 +42,7 @@ xps2 sel pb_b ps vdd sg13_lv_pmos w=0.4u l=0.25u ng=1
 * enable gate
 xng1 row_b wlen_p mg vss sg13_lv_nmos w=1.1u l=0.13u ng=1   ; wlen_p on top, it arrives last
 xng2 mg sel vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
-xpg1 row_b wlen_p vdd vdd sg13_lv_pmos w=1.1u l=0.13u ng=1
+xpg1 row_b wlen_p vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1   ; the read cut, into 9.2 um of driver gates
 xpg2 row_b sel vdd vdd sg13_lv_pmos w=0.3u l=0.18u ng=1   ; only holds unselected rows high
 
 * wordline driver
@@ -50,21 +50,17 @@ xpd wl row_b vwl vdd sg13_lv_pmos w=7.2u l=0.13u ng=4
 xnd wl row_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends
 
-.subckt alpzet_rowdec a1 a2 a3 a4 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
+.subckt alpzet_rowdec a1 a2 a3 a4 wlen header_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 * enable buffer
 xnw1 wlen_b wlen vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xpw1 wlen_b wlen vdd vdd sg13_lv_pmos w=1.3u l=0.13u ng=1
-xnw2 wlen_p wlen_b vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1
+xpw1 wlen_b wlen vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1
+xnw2 wlen_p wlen_b vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2   ; the read cut, into 16 enable gates
 xpw2 wlen_p wlen_b vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=4   ; off in standby, long channel for leakage
 
 * driver supply header
-* The driver pull-ups share vwl behind one header that is off while wlen is low.
-* Stacked under it, the 16 idle drivers leak more than an order of magnitude less.
-* The header gate is taken after wlen_p to keep it off the wordline path, and the
-* charge left on vwl carries the start of each rise until the header is on.
-xnw3 hdr_b wlen_p vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1
-xpw3 hdr_b wlen_p vdd vdd sg13_lv_pmos w=1.8u l=0.13u ng=1
-xph vwl hdr_b vdd vdd sg13_lv_pmos w=13.2u l=0.13u ng=6
+* The driver pull-ups share vwl behind one header that is off between accesses. Stacked under
+* it, the 16 idle drivers leak more than an order of magnitude less.
+xph vwl header_b vdd vdd sg13_lv_pmos w=13.2u l=0.13u ng=6
 
 * predecode
 xprea a1 a2 pa0_b pa1_b pa2_b pa3_b vdd vss alpzet_rowdec_pre
