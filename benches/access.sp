@@ -16,16 +16,24 @@ xload7 dout7 0 doutload
 
 .control
 set num_threads=1
-save v(vdd) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(xdut.wl15) v(xdut.sae) v(xdut.sa0) v(xdut.sab0)
 .include stimulus/access_run.inc
 
-echo "wl_to_sae_ns = $&wl_to_sae_ns"
-echo "split_at_sae_mv = $&split_at_sae_mv"
-
-if rails = 0
-  echo "access_ns = $&access_ns"
+if missing > 0
+  echo "error: $&missing measures failed, an edge or a window is missing"
 else
-  echo "error: $&rails outputs were not at the opposite rail before a measured read"
+  echo "wl_to_sae_ns = $&wl_to_sae_ns"
+  echo "split_at_sae_mv = $&split_at_sae_mv"
+  echo "read_high_bitline_pct = $&read_high_bitline_pct"
+  echo "read_low_bitline_pct = $&read_low_bitline_pct"
+  echo "write_high_bitline_pct = $&write_high_bitline_pct"
+  echo "write_path_low_mv = $&write_path_low_mv"
+  echo "vwl_low_mv = $&vwl_low_mv"
+  echo "wl_peak_mv = $&wl_peak_mv"
+  if rails = 0
+    echo "access_ns = $&access_ns"
+  else
+    echo "error: $&rails outputs were not at the opposite rail before a measured read"
+  end
 end
 .endc
 .end

@@ -144,30 +144,116 @@ def access_cycles():
     return [(1, 30, 0x00, False), (1, 1, 0xFF, False), (0, 1, 0xFF, False), (0, 30, 0x00, False), (0, 1, 0xFF, False)]
 
 
+# a measure that fails leaves this value behind, which no voltage or time in the run can reach
+MISSING = 1e9
+
+
+class Measures:
+    """meas lines that each start from MISSING, so a failed one shows."""
+
+    def __init__(self):
+        self.lines, self.names = [], []
+
+    def add(self, name, text):
+        self.names.append(name)
+        self.lines += [f"let {name} = {MISSING:g}", f"meas tran {name} {text}"]
+
+    def worst(self, total, name, keep):
+        """total becomes the lower (keep = 'lt') or higher (keep = 'gt') of itself and name."""
+        self.lines.append(f"let {total} = {total} + ({name} - {total}) * ({name} {keep} {total})")
+
+    def count_missing(self):
+        return ["let missing = 0"] + [f"let missing = missing + ({name} ge {MISSING:g})" for name in self.names]
+
+
+def pair(word, bit, data):
+    """Bitlines of the column that word uses for bit, as (low, high) for data."""
+    column = 2 * bit + (word & 1)
+    if data >> bit & 1:
+        return f"xdut.blb{column}", f"xdut.bl{column}"
+    return f"xdut.bl{column}", f"xdut.blb{column}"
+
+
+def access_saves(cycles):
+    nodes = ["vdd", "clk"] + [f"dout{bit}" for bit in range(8)]
+    nodes += [f"xdut.{name}" for name in ("sae", "sa0", "sab0", "xrowdec.vwl")]
+    nodes += [f"xdut.wl{row}" for row in sorted({word >> 1 for _, word, _, _ in cycles})]
+    nodes += [f"xdut.{side}{column}" for column in range(16) for side in ("bl", "blb")]
+    nodes += [f"xdut.{side}{bit}" for bit in range(8) for side in ("wd", "wdb")]
+    return [f"save {' '.join(f'v({node})' for node in nodes[first:first + 12])}" for first in range(0, len(nodes), 12)]
+
+
 def access_run(cycles):
-    """Times CLK to the slowest DOUT on the two measured reads, each from the opposite rail."""
-    lines = [HEADER.rstrip(), transient(cycles, 0.02), *supply_lines(), "let access_ns = 0", "let rails = 0"]
+    """Times CLK to the slowest DOUT on the two measured reads, each from the opposite rail, and takes the
+    bitline, write-path and wordline extremes of every access."""
+    stop = edge_ns(len(cycles))
+    measures = Measures()
+    measures.add("supply", f"find v(vdd) at={FIRST_EDGE_NS - 1:g}n")
+    measures.lines += ["let half = 0.5 * supply", "let low_level = 0.1 * supply", "let access_ns = 0", "let rails = 0"]
+
     for cycle, edge in ((3, "fall"), (4, "rise")):
         start = edge_ns(cycle)
         before = start - SAMPLE_BEFORE_EDGE_NS
-        lines.append(f"* read in cycle {cycle}, dout must {edge}")
-        lines.append(f"meas tran clk{cycle} when v(clk)=$&half rise=1 from={start - 1:g}n")
+        measures.lines.append(f"* read in cycle {cycle}, dout must {edge}")
+        measures.add(f"clk{cycle}", f"when v(clk)=$&half rise=1 from={start - 1:g}n")
         for bit in range(8):
-            lines.append(f"meas tran was{cycle}_b{bit} find v(dout{bit}) at={before:g}n")
+            measures.add(f"was{cycle}_b{bit}", f"find v(dout{bit}) at={before:g}n")
             test = f"was{cycle}_b{bit} lt 0.9 * supply" if edge == "fall" else f"was{cycle}_b{bit} gt 0.1 * supply"
-            lines.append(f"let rails = rails + ({test})")
-            lines.append(f"meas tran out{cycle}_b{bit} when v(dout{bit})=$&half {edge}=1 from={start:g}n")
-            lines.append(f"let delay = (out{cycle}_b{bit} - clk{cycle}) * 1e9")
-            lines.append("let access_ns = access_ns + (delay - access_ns) * (delay gt access_ns)")
+            measures.lines.append(f"let rails = rails + ({test})")
+            measures.add(f"out{cycle}_b{bit}", f"when v(dout{bit})=$&half {edge}=1 from={start:g}n")
+            measures.lines.append(f"let delay = (out{cycle}_b{bit} - clk{cycle}) * 1e9")
+            measures.worst("access_ns", "delay", "gt")
 
     # bitline window of the falling read
     _, word, _, _ = cycles[3]
-    lines += [f"meas tran wl_up when v(xdut.wl{word >> 1})=$&half rise=1 from={edge_ns(3):g}n",
-              f"meas tran sae_up when v(xdut.sae)=$&half rise=1 from={edge_ns(3):g}n",
-              "let wl_to_sae_ns = (sae_up - wl_up) * 1e9",
-              "meas tran sa_at_sae find v(xdut.sa0) at=$&sae_up",
-              "meas tran sab_at_sae find v(xdut.sab0) at=$&sae_up",
-              "let split_at_sae_mv = (sab_at_sae - sa_at_sae) * 1e3"]
+    measures.lines.append("* bitline window")
+    measures.add("wl_up", f"when v(xdut.wl{word >> 1})=$&half rise=1 from={edge_ns(3):g}n")
+    measures.add("sae_up", f"when v(xdut.sae)=$&half rise=1 from={edge_ns(3):g}n")
+    measures.add("sa_at_sae", "find v(xdut.sa0) at=$&sae_up")
+    measures.add("sab_at_sae", "find v(xdut.sab0) at=$&sae_up")
+    measures.lines += ["let wl_to_sae_ns = (sae_up - wl_up) * 1e9",
+                       "let split_at_sae_mv = (sab_at_sae - sa_at_sae) * 1e3"]
+
+    # the high bitline while the row is open; the low one from the edge until CLK falls for a read,
+    # since precharge then couples it down briefly, and over the whole cycle for a write
+    measures.lines += [f"let {name} = supply" for name in ("read_high", "read_low", "write_high", "write_low")]
+    for cycle, (we, word, data, _) in enumerate(cycles):
+        kind = "write" if we else "read"
+        start = edge_ns(cycle)
+        wordline = f"v(xdut.wl{word >> 1})"
+        measures.lines.append(f"* {kind} of word {word} in cycle {cycle}")
+        measures.add(f"wl_on{cycle}", f"when {wordline}=$&low_level rise=1 from={start:g}n")
+        measures.add(f"wl_off{cycle}", f"when {wordline}=$&low_level fall=1 from={start:g}n")
+        for bit in range(8):
+            low, high = pair(word, bit, data)
+            measures.add(f"high{cycle}_b{bit}", f"min v({high}) from=$&wl_on{cycle} to=$&wl_off{cycle}")
+            measures.worst(f"{kind}_high", f"high{cycle}_b{bit}", "lt")
+            stop_low = edge_ns(cycle + 1) if we else start + PERIOD_NS / 2
+            measures.add(f"low{cycle}_b{bit}", f"min v({low}) from={start:g}n to={stop_low:g}n")
+            measures.worst(f"{kind}_low", f"low{cycle}_b{bit}", "lt")
+
+    # write drivers, from the end of the supply ramp
+    measures.lines.append("* write drivers")
+    for bit in range(8):
+        for side in ("wd", "wdb"):
+            measures.add(f"{side}{bit}_min", f"min v(xdut.{side}{bit}) from={RAMP_NS:g}n to={stop:g}n")
+            measures.worst("write_low", f"{side}{bit}_min", "lt")
+
+    measures.lines.append("* wordline supply and peak")
+    measures.add("vwl_low", f"min v(xdut.xrowdec.vwl) from={FIRST_EDGE_NS - 1:g}n to={stop:g}n")
+    measures.lines.append("let wl_peak = 0")
+    for row in sorted({word >> 1 for _, word, _, _ in cycles}):
+        measures.add(f"wl{row}_peak", f"max v(xdut.wl{row}) from={RAMP_NS:g}n to={stop:g}n")
+        measures.worst("wl_peak", f"wl{row}_peak", "gt")
+
+    lines = [HEADER.rstrip(), *access_saves(cycles), transient(cycles, 0.02), *measures.lines,
+             "let read_high_bitline_pct = read_high / supply * 100",
+             "let read_low_bitline_pct = read_low / supply * 100",
+             "let write_high_bitline_pct = write_high / supply * 100",
+             "let write_path_low_mv = write_low * 1e3",
+             "let vwl_low_mv = vwl_low * 1e3",
+             "let wl_peak_mv = wl_peak * 1e3",
+             *measures.count_missing()]
     return "\n".join(lines) + "\n"
 
 
