@@ -53,7 +53,7 @@ xnd wl row_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .subckt alpzet_rowdec a1 a2 a3 a4 wlen header_b wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 * enable buffer
 xnw1 wlen_b wlen vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
-xpw1 wlen_b wlen vdd vdd sg13_lv_pmos w=4.0u l=0.13u ng=1
+xpw1 wlen_b wlen vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=2
 xnw2 wlen_p wlen_b vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2   ; the read cut, into 16 enable gates
 xpw2 wlen_p wlen_b vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=4   ; off in standby, long channel for leakage
 
