@@ -2,7 +2,7 @@
 * delay chain
 * The chain is trimmed by length. The second stage is at 0.30u since the read mux now isolates
 * the sense nodes ahead of sae: at 0.20u the split at sae fell to 143 mV at ss, and at 0.30u it is
-* 230 mV at ss and 200 mV at sf (access bench, 1.08 V, no mismatch).
+* 223 mV at ss and 193 mV at sf (access bench, 1.08 V, no mismatch).
 xd1p n1 in vdd vdd sg13_lv_pmos w=0.30u l=0.20u ng=1
 xd1n n1 in vss vss sg13_lv_nmos w=0.15u l=0.20u ng=1
 xd2p n2 n1 vdd vdd sg13_lv_pmos w=0.30u l=0.30u ng=1
@@ -24,7 +24,8 @@ xi2n imid in vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1
 
 * wordline cut
 * Taken after the first stage, because the cut passes five more gates to the wordline and the
-* bitline falls about 1.4 V/ns at ss. The row closes shortly after sae instead of 0.65 ns later.
+* bitline falls about 1.4 V/ns at ss. The wordline is below 10 % when sae fires, where a cut
+* from sae closed it 0.70 ns after sae at ss and the read bitline reached ground.
 xc1p cut n1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
 xc1n cut n1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
