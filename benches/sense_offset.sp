@@ -3,10 +3,11 @@ sense amplifier offset through the column mux, fired by the delay chain
 .include ../spice/alpzet_colmux.sp
 .include ../spice/alpzet_sense.sp
 .include ../spice/alpzet_delay.sp
+.include ../spice/alpzet_ctrl.sp
 .include bench_cells.sp
 
 * The pair is precharged, released and pulled apart through 10 kohm from the bench, with the high side
-* left at VDD as in a read, so the latch's kickback reaches the bitlines through the read mux.
+* left at VDD as in a read. The read mux opens from the delay chain ahead of sae, as in the macro.
 .csparam half={vdd/2}
 vsupply vdd 0 {vdd}
 vbuffers vddb 0 {vdd}
@@ -44,9 +45,10 @@ cbl1 bl1 0 30f
 cblb1 blb1 0 30f
 
 * column 0 selected for a read, write mux off
-xmux bl0 blb0 bl1 blb1 pre_b 0 vdd 0 0 sa sab vdd vdd vdd 0 alpzet_colmux
+xmux bl0 blb0 bl1 blb1 pre_b rsel0_b vdd 0 0 sa sab vdd vdd vdd 0 alpzet_colmux
+xrsel vdd isolate_b rsel0_b vdd 0 ctrl_nand2 wn=0.60u wp=1.20u
 
-xdelay rdstart sae vdd 0 alpzet_delay
+xdelay rdstart sae isolate_b cut vdd 0 alpzet_delay
 xsa sa sab sae dout vdd 0 alpzet_sense
 xload dout 0 doutload
 
