@@ -76,10 +76,12 @@ save v(sae) v(sa) v(sab) v(xsa.qa) v(xsa.qb)
 * bench, so the pair's settling and the latch's kickback do not enter it.
 let top = 2 * half
 let low = 0.1 * top
+* The range is off centre by half a millivolt so that no step is exactly zero, where a latch with
+* no mismatch never resolves.
 set lo = -0.064
-set hi = 0.064
+set hi = 0.0635
 let lo_seen = -0.064
-let hi_seen = 0.064
+let hi_seen = 0.0635
 set step = 1
 repeat 7
   let mid = ($lo + $hi) / 2
@@ -89,7 +91,7 @@ repeat 7
   alter @vblb[pwl] = [ 0 $&top 0.3n $&top 0.5n $&blb_level ]
   stop when v(xsa.qa) < $&low
   stop when v(xsa.qb) < $&low
-  tran 0.05n 3.25n
+  tran 0.05n 5.25n
 
   let fired = -1
   meas tran fired when v(sae)=$&half rise=1
