@@ -101,7 +101,9 @@ def sources(cycles, ramp=True):
              f"* {len(cycles)} cycles of {PERIOD_NS:g} ns, first rising edge at {FIRST_EDGE_NS:g} ns,",
              f"* inputs valid from {SETUP_NS:g} ns before each edge to {HOLD_NS:g} ns after it and inverted elsewhere",
              f"vsupply vdd 0 {supply}",
-             f"vbuffers vddb 0 {supply}"]
+             "* The input buffers stand for registers that are already powered. Ramped with the macro, the",
+             "* clock buffer stopped ngspice with a timestep too small at sf and ss on the extracted array.",
+             "vbuffers vddb 0 {vdd}"]
     lines.append("vclk clk_src 0 " + pwl(clock_points(len(cycles))))
     lines.append("xclk clk_src clk vddb 0 inbuf")
     for name, window_levels in levels(cycles).items():

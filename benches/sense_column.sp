@@ -93,16 +93,11 @@ xcol2_13 bl2 blb2 wl13 c2q13 c2qb13 vdd 0 alpzet_bitcell
 xcol2_14 bl2 blb2 wl14 c2q14 c2qb14 vdd 0 alpzet_bitcell
 xcol2_15 bl2 blb2 wl15 c2q15 c2qb15 vdd 0 alpzet_bitcell
 
-* wire loads as estimated for the array, and the unselected column of each pair
-cbl0 bl0 0 8f
-cblb0 blb0 0 8f
-cbl2 bl2 0 8f
-cblb2 blb2 0 8f
+* the unselected column of each pair; the bitline and wordline wire comes with the extracted cells
 cbl1 bl1 0 30f
 cblb1 blb1 0 30f
 cbl3 bl3 0 30f
 cblb3 blb3 0 30f
-cwl0 wl0 0 10f
 
 * bits 0 and 1
 xmux0 bl0 blb0 bl1 blb1 pre_b rsel0_b rsel1_b wsel0 wsel1 sa0 sab0 wd0 wdb0 vdd 0 alpzet_colmux

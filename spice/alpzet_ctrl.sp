@@ -55,9 +55,10 @@ xwlon1 wlon_b wlon vdd vss ctrl_inv wn=0.30u wp=0.60u
 xwlen0 wlon_b cut wlen vdd vss ctrl_nor2 wn=1.20u wp=2.40u
 
 * wordline driver supply
-* The header is on from the start of an access until the delayed wlon has fallen, so the row
-* drivers never start from a sagged supply and vwl is held while a wordline falls.
-xhdr0 act wlon_late hdr_n vdd vss ctrl_nor2
+* The header turns on with the latched ce, which follows CE through the open latches during the
+* setup time, so vwl has recovered from its standby sag before the first wordline after an idle
+* rises. It stays on until the delayed wlon has fallen, so vwl is held while a wordline falls.
+xhdr0 ce_l wlon_late hdr_n vdd vss ctrl_nor2
 xhdr1 hdr_n hdr_p vdd vss ctrl_inv wn=0.30u wp=0.60u
 xhdr2 hdr_p header_b vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.15u ; header gate, 13.2 um
 
