@@ -1,12 +1,13 @@
 .subckt alpzet_delay in sae isolate_b cut vdd vss
 * delay chain
-* The chain is trimmed by length. The second stage is at 0.30u since the read mux now isolates
-* the sense nodes ahead of sae: at 0.20u the split at sae fell to 143 mV at ss, and at 0.30u it is
-* 223 mV at ss and 193 mV at sf (access bench, 1.08 V, no mismatch).
+* The first stage sets the wordline cut and the second the isolation and sae, so each is trimmed
+* by its own length. At 0.30u on the second stage the first read after an idle split only 119 mV
+* at sf and 166 mV at tt in the sense bench (extracted cells), and at 0.40u it splits 197 mV and
+* 268 mV with the cut unchanged (no mismatch).
 xd1p n1 in vdd vdd sg13_lv_pmos w=0.30u l=0.20u ng=1
 xd1n n1 in vss vss sg13_lv_nmos w=0.15u l=0.20u ng=1
-xd2p n2 n1 vdd vdd sg13_lv_pmos w=0.30u l=0.30u ng=1
-xd2n n2 n1 vss vss sg13_lv_nmos w=0.15u l=0.30u ng=1
+xd2p n2 n1 vdd vdd sg13_lv_pmos w=0.30u l=0.40u ng=1
+xd2n n2 n1 vss vss sg13_lv_nmos w=0.15u l=0.40u ng=1
 
 * sae falls with in, without the chain's delay
 xg1p sae_b n2 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
