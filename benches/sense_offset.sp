@@ -75,7 +75,6 @@ save v(sae) v(sa) v(sab) v(xsa.qa) v(xsa.qb)
 * The offset is taken from sa minus sab where sae crosses half supply, as the split is in the column
 * bench, so the pair's settling and the latch's kickback do not enter it.
 let top = 2 * half
-let low = 0.1 * top
 * The range is off centre by half a millivolt so that no step is exactly zero, where a latch with
 * no mismatch never resolves.
 set lo = -0.064
@@ -89,8 +88,6 @@ repeat 7
   let blb_level = top - mid * (mid gt 0)
   alter @vbl[pwl] = [ 0 $&top 0.3n $&top 0.5n $&bl_level ]
   alter @vblb[pwl] = [ 0 $&top 0.3n $&top 0.5n $&blb_level ]
-  stop when v(xsa.qa) < $&low
-  stop when v(xsa.qb) < $&low
   tran 0.05n 8.25n
 
   let fired = -1
@@ -121,7 +118,6 @@ repeat 7
   end
   let next = $step + 1
   set step = "$&next"
-  delete all
   destroy all
 end
 
