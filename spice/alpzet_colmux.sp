@@ -21,10 +21,10 @@ xrb1 blb1 rsel1_b sab vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 * bitline keepers
 * The nmos write mux passes only VDD - Vtn, so the line that stays high in a write is held at VDD
 * by the one across from it. Both are off while the pair is precharged.
-xk0 bl0 blb0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-xkb0 blb0 bl0 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-xk1 bl1 blb1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
-xkb1 blb1 bl1 vdd vdd sg13_lv_pmos w=0.30u l=0.13u ng=1
+xk0 bl0 blb0 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1    ; 0.30u let the high side of a write sag to 89.7 % at fs on the extracted array
+xkb0 blb0 bl0 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xk1 bl1 blb1 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
+xkb1 blb1 bl1 vdd vdd sg13_lv_pmos w=0.60u l=0.13u ng=1
 
 * write mux
 xw0 wd wsel0 bl0 vss sg13_lv_nmos w=1.20u l=0.13u ng=1      ; in series with the driver's pull-down, so wider than the cell's access device
