@@ -131,3 +131,104 @@ Operating point of the sense decks
 With the cells and latches set by ``.ic`` at full supply, the operating point of the column deck
 failed by source stepping on three of 30 samples at tt ("transient op failed, timestep too
 small"). Both sense decks now use gmin stepping, which costs about 2.5 s a run.
+
+Write margin through the real driver
+------------------------------------
+
+Driven through ``alpzet_wdrv`` and ``alpzet_colmux`` instead of 200 ohm, the cell's write margin at
+sf, -20 C fell to 255.6 mV with the first driver's 1 um pull-downs. The pull-downs are now 2 um and
+the write mux 1.2 um, which gives 275 mV. In the first macro the wordline also rose 0.6 ns before
+the write select, so the open row dragged the high bitline to 0.16 V before the driver reached it.
+The write select now opens from ``act`` and WEN from ``act`` and the non-overlap signal, both ahead
+of the wordline.
+
+A ``.nodeset`` on Q and QB made Newton settle on the cell's metastable point (Q = QB = 0.48 V) in
+the write bench's sweep, and turning the data over at a closed wordline flipped the cell at ss,
+-20 C, sf, 110 C and ff. Two bench NMOS devices now hold the cell while the row is closed, and the
+other column and the sense nodes are tied to VDD so that no node floats in the sweep.
+
+Read isolation and the sense delay
+----------------------------------
+
+With the read mux opened (the sense nodes isolated) from the delay chain, the StrongARM pulls its
+isolated sense nodes down to about 0.4 to 0.5 V as it fires, so it resolves more slowly. Access at
+ss, 1.08 V went from 2.195 ns to 2.888 ns on the schematic and to 3.008 ns on the extracted array,
+over the 2.5 ns stretch limit and inside the 4 ns limit. With isolation taken from the chain's
+second stage at 0.20 um the split at SAE fell to 143 mV at ss.
+
+The sense bench's first read after an idle then split only 105 mV at tt (extracted cells), against
+226 mV at SAE in the access bench. Three causes were found. The header of the wordline drivers
+turned on with the access, so the first wordline rose from the sagged ``vwl`` (1.097 V at tt). The
+sense bench still carried the estimated 8 fF bitline and 10 fF wordline wire of the schematic array
+on top of the extracted cells. And the wordline cut and the isolation were close enough that the
+later first wordline was open for about 0.25 ns. The header now turns on with the latched CE during
+the setup time, the estimated wire is gone from the sense bench, and the chain's second stage,
+which times isolation and SAE, is 0.40 um with the cut unchanged. The first read then splits 197 mV
+at sf and 268 mV at tt with no mismatch (``signoff sim`` of sense, 2026-12-25).
+
+Offset search with an isolated latch
+------------------------------------
+
+With the sense nodes isolated, a sense amplifier with no mismatch stayed metastable at the search's
+first step, which was exactly zero, and a step within a millivolt of the offset left the latch still
+parting 1.26 ns after SAE. 30 of 30 samples at sf stopped with "latch not resolved". The search
+range is now off centre by half a millivolt, each step runs for 8.25 ns, and the side the latch
+leans to decides the step unless it has not moved at all. An early stop on a resolved latch also
+left one step of two samples at ss with a single time point, and was removed.
+
+Supply ramp of the bench buffers
+--------------------------------
+
+Ramped together with the macro, the clock's input buffer stopped ngspice with "timestep too small"
+(nodes ``clk`` and ``xclk.mid``) 3.3 to 4.7 ns into the ramp, at ss and ff in the function halves
+and at sf in the access bench, on the extracted array. The buffers stand for registers that are
+already powered, so their supply is now at full level from the start while the macro's supply still
+ramps. The access bench at sf then ran through.
+
+Bitline keeper width
+--------------------
+
+With 0.30 um keepers the written pair's high bitline sagged to 89.7 % of VDD at fs on the extracted
+array, under the 90 % of the project row. At 0.60 um it holds 93.1 %, the read bitline's lowest
+point at fs rises from 48.3 % to 50.3 %, and the write margin at sf is unchanged at 275 mV
+(``signoff sim`` of access at fs and write at sf, 2026-12-25).
+
+Standby leakage by block
+------------------------
+
+At ff, 1.32 V, 110 C on the schematic, after the write-path repair, the macro drew 9.277 nA a bit.
+Each block was fed from its own zero-volt source in a copy of the leakage deck, kept outside the
+project.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - nA
+     - First cut, nA
+   * - cells
+     - 811.2
+     - 811
+   * - column mux (bitline leakage into the cells)
+     - 466.7
+     - 467
+   * - sense amplifiers
+     - 392.2
+     - 392
+   * - control
+     - 423.9
+     - 364
+   * - row decoder
+     - 148.5
+     - 148
+   * - write drivers
+     - 101.3
+     - 38
+   * - delay
+     - 31.1
+     - 26
+
+The write drivers rose because WD and WDB now sit at VDD over the 2 um pull-down stacks, and the
+control block because of the header buffer, the larger WEN inverter and the write-select enable.
+The extracted array alone drew 5.02 nA a bit (3.16 nA from its supply and 1.86 nA of bitline
+leakage), which is what the row ``array_leakage_budget`` holds to 5.7 nA.

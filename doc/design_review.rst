@@ -4,9 +4,12 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and who were given only
 the requirements and the plan. They worked concrete cases by hand and in Python, and no circuit was
 simulated for the review. A second review of the plan, also without simulation, found three more
-cases (S1 to S3). The table keeps each finding with its severity, the fix, and the test or run that
-covers it. A run named here is a ``signoff`` run of the bench on the schematic, and its figure is in
-the results table of the README.
+cases (S1 to S3). The first-cut macro was then reviewed by reading its netlists and simulating its
+benches (V1 to V9), and the repairs and the drawing plan by reading alone (W1 to W5). Each table
+keeps a finding with its severity, the fix, and the test or run that covers it. The runs of the
+first two tables were ``signoff`` runs on the schematic. The runs named in the last two are on the
+extracted cell and array with the schematic periphery unless they say otherwise, and the figures of
+the whole ``signoff run`` are in the results table of the README.
 
 First review
 ------------
@@ -169,3 +172,134 @@ Second review
      - The controller must repeat the March sequence on the backgrounds 0x55, 0x33 and 0x0F and
        their complements, and its memory model must hold a bit-to-bit short as a test case.
      - Not built yet: the rule is in the ``bist_bench`` row of ``signoff/pending``.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - high
+     - A read at ss swung its bitline to 0 V and the StrongARM's kickback through the open read mux
+       dragged the high bitline to 0.71 V (65.5 % of VDD) with the wordline on.
+     - The read mux opens from ``isolate_b``, a copy of the sense enable taken from the delay
+       chain's second stage without the buffer's load, so the sense nodes leave the bitlines before
+       the latch fires. The wordline is cut from the chain's first stage through ``cut``, and the
+       row decoder's cut path is wider.
+     - Project rows ``read_high_bitline`` (at least 90 % of VDD) and ``read_low_bitline`` (at least
+       50 %) from the access bench at every corner. At ss the first cut gave 65.5 % and -1.1 %.
+   * - V2
+     - high
+     - ``wd0`` floated to -0.33 V before a write and the written pair's high bitline dipped to
+       0.30 V, because the NMOS write mux passes only VDD - Vtn.
+     - WD and WDB are precharged to VDD while WEN is low, a cross-coupled PMOS keeper on each
+       bitline pair holds the high side, the write mux opens from ``act`` before the wordline and
+       the drivers' pull-downs are 2 um.
+     - Project rows ``write_high_bitline`` (at least 90 % of VDD) and ``write_path_low`` (at least
+       -100 mV) from one transient write in the access bench at every corner. At ss the first cut
+       gave 27.8 % and -358.5 mV.
+   * - V3
+     - medium
+     - The write bench flipped only one side, through 200 ohm, so the write half of the bit-fail
+       budget was not judged under mismatch.
+     - The write bench drives the cell through the bench's input buffers, ``alpzet_wdrv`` and
+       ``alpzet_colmux`` and writes both directions in one ``.dc`` sweep of the wordline that
+       follows the held state, 1.5 to 5 s a run.
+     - ``write_margin`` at every corner, and project rows ``write_margin_z_q0`` and
+       ``write_margin_z_q1`` (sigma/mean at most 0.1694, 50 samples at ss and sf).
+   * - V4
+     - medium
+     - After a long idle the wordline drivers' supply ``vwl`` sagged and the first read split
+       less than later reads.
+     - The header turns on with the latched CE during the setup time and stays on until the
+       delayed wordline enable has fallen.
+     - The sense bench's read is the first after an idle, from the standby operating point. The
+       access bench prints ``vwl_low_mv`` and ``wl_peak_mv``.
+   * - V5
+     - medium
+     - The function deck's read count could never trip, and a failed access measure kept an old
+       delay in a plain ngspice run.
+     - Every measure of the access and function decks starts from an impossible value and the deck
+       prints an error and no figure if one is left.
+     - Recorded outside CI by plain ngspice: ``tests/cases/access_sae_cut.patch`` (bit 3's sense
+       enable tied low) printed ``error: 2 measures failed`` and no access time, and
+       ``tests/cases/function_short_transient.patch`` (the ramp half stopped at 355 ns) printed
+       ``error: 248 measures failed``.
+   * - V6
+     - medium
+     - CI took 48.1 min and the extracted array slows the function bench further.
+     - The function bench is a command bench that runs its two halves side by side, the
+       checkerboard from the supply ramp and the inverse written over a checkerboard preset by
+       ``.ic``, each scoring its own reads, with a 0.25 ns maximum step. The two configurations run
+       at the same time.
+     - CI time and CPU in the README, Run times.
+   * - V7
+     - medium
+     - Standby leakage was 8.78 nA a bit against 10.
+     - The split by block is kept in the design notes, and the array's own share is a row of the
+       analog configuration.
+     - ``standby_leakage`` on the extracted array, and ``array_leakage`` with the project row
+       ``array_leakage_budget`` (at most 5.7 nA a bit).
+   * - V8
+     - low
+     - Nothing checked that the patches under tests/ still apply.
+     - A test applies every patch under ``tests/faults`` and ``tests/cases`` to a copy of the tree.
+     - ``tests/test_patches.py``.
+   * - V9
+     - low
+     - ``ctrl_latch`` wrote its slow inverters as raw devices, and ``make`` ran the benches one after
+       another.
+     - ``ctrl_latch`` uses ``ctrl_inv``, and ``make`` runs the benches side by side.
+     - Reading; ``make``.
+
+Review of the repairs and the drawing plan
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - high
+     - Split in two, the function bench lost its only read followed by a write.
+     - The preset half starts with a scored read of word 1 (0xFF against output latches preset to
+       0), followed at once by the first inverse write.
+     - ``read_then_write_no_wordline`` at every corner, measured in the preset half.
+   * - W2
+     - high
+     - A bare cell with its ties in strap columns cannot pass LVS alone, and an array row at the
+       macro's 10 nA a bit fails only after the macro's row.
+     - Each cell carries a share of a substrate tie at two corners and a well tie abutted to each
+       pull-up's source, and the array's row is tightened to its own budget.
+     - ``lvs`` of both cells in ``signoff/alpzet_core.toml``; ``array_leakage_budget``.
+   * - W3
+     - high
+     - An NMOS write mux alone cannot hold the high bitline at VDD.
+     - A cross-coupled PMOS keeper on each bitline pair, 0.60 um.
+     - ``write_high_bitline`` at every corner.
+   * - W4
+     - medium
+     - A read-mux select taken from SAE arrives after the kickback, and the offset deck drove the
+       pair through 10 kohm from a held source.
+     - Isolation from the delay chain ahead of SAE. The offset deck drives a 16-cell bitline pair
+       through ``alpzet_colmux``, with the read mux opened by ``isolate_b`` through the same gate as
+       in the control block and SAE from ``alpzet_delay``.
+     - ``read_high_bitline``; ``sense_margin_z0`` and ``sense_margin_z1``.
+   * - W5
+     - medium
+     - Transient write runs under mismatch and the configurations run one after the other would
+       take CI past 60 min.
+     - Write margin by ``.dc`` sweeps, and both configurations at once in ``make signoff``.
+     - CI time and CPU in the README, Run times.
