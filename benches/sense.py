@@ -8,22 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from benches.decks import runnable  # noqa: E402
 from model import margin  # noqa: E402
 
 DECKS = ["sense_column", "sense_offset"]
-
-
-def runnable(deck, header, netlist):
-    """The deck with this corner's models and the cells under test in place of its own cell files."""
-    lines = deck.read_text().splitlines()
-    out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
-    for line in lines[1:]:
-        if line.startswith(".include ../spice/"):
-            continue
-        if line.startswith(".include "):
-            line = f'.include "{deck.parent / line.split()[1]}"'
-        out.append(line)
-    return "\n".join(out) + "\n"
 
 
 def main():

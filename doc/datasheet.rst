@@ -52,12 +52,19 @@ When CLK rises the latches close, precharge ends, and the wordline enable follow
 non-overlap delay taken from the loaded precharge line.
 
 * Read: the cells of the selected row pull one bitline of each pair down. The PMOS read mux passes
-  the selected pair of each bit to its StrongARM sense amplifier. Sense enable fires after a
-  two-stage delay counted from the wordline enable, and cuts the wordline enable so that the
-  bitlines stop discharging. The output latch holds the result, and DOUT changes only on a read.
-* Write: the write enable turns on the eight write drivers and the NMOS write mux of the selected
-  column. One line of each pair is pulled to VSS while the cross-coupled PMOS pair holds the other
-  at VDD. Sense enable does not fire.
+  the selected pair of each bit to its StrongARM sense amplifier. A two-stage delay counted from the
+  wordline enable times the read. Its first stage cuts the wordline enable, so the bitlines stop
+  discharging before they have swung half the supply. Its second stage opens the read mux, which
+  isolates the sense nodes from the bitlines, and then fires sense enable, so the latch's kickback
+  stays off the bitlines. The output latch holds the result, and DOUT changes only on a read.
+* Write: the write select opens the NMOS write mux of the selected column before the wordline
+  rises, onto WD and WDB still precharged to VDD. The write enable then turns on the eight write
+  drivers, which pull one line of each pair to VSS, while a cross-coupled PMOS keeper on the pair
+  holds the other at VDD. Sense enable does not fire.
+
+The wordline drivers share a supply behind a header that turns on with the latched CE during the
+setup time and off only after the wordline has fallen, so the first read after an idle sees a full
+wordline.
 
 When CLK falls the wordline and write enables fall first and precharge starts after them. The input
 latches open only when CLK, the write enable and the uncut wordline enable are all low, and the

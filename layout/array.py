@@ -77,12 +77,7 @@ def draw(layout):
 
 
 def main():
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/alpzet_array.gds")
-    target.parent.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw(layout)
-    layout.write(str(target))
+    bitcell.write(draw, "build/gds/alpzet_array.gds")
 
 
 if __name__ == "__main__":

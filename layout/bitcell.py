@@ -116,13 +116,18 @@ def draw(layout):
     return cell
 
 
-def main():
-    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path("build/gds/alpzet_bitcell.gds")
+def write(draw_top, default):
+    """Draws one top cell with draw_top into the GDS named on the command line."""
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(default)
     target.parent.mkdir(parents=True, exist_ok=True)
     layout = db.Layout()
     layout.dbu = 0.001
-    draw(layout)
+    draw_top(layout)
     layout.write(str(target))
+
+
+def main():
+    write(draw, "build/gds/alpzet_bitcell.gds")
 
 
 if __name__ == "__main__":
