@@ -7,7 +7,7 @@ GENERATED := spice/alpzet_array.sp benches/stimulus benches/array_leakage_state.
 CROSSING_BENCHES := snm write sense access leakage
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
 
-.PHONY: all netlists layout plots check-generated pytest signoff test crossings slice clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
+.PHONY: all netlists layout plots check-generated pytest rules signoff test crossings slice clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
 
 # every bench once at the typical corner, side by side; each signoff sim keeps its own run folder
 all: netlists layout
@@ -52,7 +52,12 @@ signoff: layout
 	done; \
 	exit $$status
 
-test: check-generated pytest signoff
+# the drawn core against LU.b and the wide-line spacing rules; it stands in for the rules rows of
+# signoff/alpzet_core.toml, which signoff does not run on a script that reads no netlist
+rules: layout
+	$(PYTHON) layout/rules.py --check build/gds/alpzet_bitcell.gds build/gds/alpzet_array.gds
+
+test: check-generated pytest rules signoff
 
 # each block's shortest bench once at each crossing corner, outside CI; logs in build/crossings/
 

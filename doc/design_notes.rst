@@ -108,8 +108,12 @@ deck's guard printed ``error: 258 measures failed``. The first 30 ns of the ramp
 at ss, stopped the same way without KLU and with ``rshunt`` or a larger ``gmin``, and passed with a
 maximum step of 0.25, 0.2 or 0.1 ns and with ``reltol=1e-4``. At ff, KLU with a 0.1 ns step still
 stopped both halves (the preset half at its first time point), while the same 30 ns without KLU
-passed at all five corners in 43 to 58 s of CPU. Both halves now run without KLU at a 0.1 ns
-maximum step.
+passed at all five corners in 43 to 58 s of CPU. A 0.25 ns maximum step later stopped a 110 ns
+slice of the ramp half at ss on the schematic array (7.3 ns, node ``xclk.mid``), and a 0.1 ns
+maximum step stopped the access bench at sf on the extracted array, while the same decks with the
+time step capped at their printing step (0.05 ns and 0.02 ns) ran through. Both halves and the
+access bench now run without KLU with the time step capped at their printing step, as the first cut
+did.
 
 The preset half's operating point, taken at full supply with every cell and output latch set by
 ``.ic``, cost 400 to 450 s of CPU at ss and ff (gmin stepping failed twice before source stepping

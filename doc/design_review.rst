@@ -237,8 +237,8 @@ Review of the first cut
      - CI took 48.1 min and the extracted array slows the function bench further.
      - The function bench is a command bench that runs its two halves side by side, the
        checkerboard from the supply ramp and the inverse written over a checkerboard preset by
-       ``.ic``, each scoring its own reads, with a 0.25 ns maximum step. The two configurations run
-       at the same time.
+       ``.ic``, each scoring its own reads. The preset half starts from its ``.ic`` levels with no
+       operating point. The two configurations run at the same time.
      - CI time and CPU in the README, Run times.
    * - V7
      - medium

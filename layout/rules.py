@@ -162,9 +162,24 @@ def measure(paths):
     return worst_distance, lu_violations, lone, wide
 
 
+def failures(worst_distance, lu_violations, lone, wide):
+    """What breaks a rule, as lines to print; a layout with no tie breaks LU.b too."""
+    found = list(lone)
+    if worst_distance > TIE_REACH_UM:
+        found.append(f"LU.b: N+ lies {worst_distance:.3f} um from a substrate tie, over {TIE_REACH_UM:g} um")
+    if lu_violations:
+        found.append(f"LU.b: {lu_violations} N+ regions reach beyond {TIE_REACH_UM:g} um")
+    for rule, (margin, count) in wide.items():
+        if count or margin < 0:
+            found.append(f"{rule}: {count} spaces under the rule, worst margin {margin:.3f} um")
+    return found
+
+
 def main(arguments):
+    check = "--check" in arguments
+    arguments = [argument for argument in arguments if argument != "--check"]
     if not arguments:
-        print("usage: rules.py GDS [GDS ...]", file=sys.stderr)
+        print("usage: rules.py [--check] GDS [GDS ...]", file=sys.stderr)
         return 2
     try:
         worst_distance, lu_violations, lone, wide = measure(arguments)
@@ -184,6 +199,13 @@ def main(arguments):
         print(f"{rule}_violations = {count}")
     print(f"wide_space_worst_margin_um = {min(margin for margin, _ in wide.values()):.3f}")
     print(f"wide_space_violations = {sum(count for _, count in wide.values())}")
+
+    # with --check the script stands in for the rows that signoff cannot run on it
+    if check:
+        broken = failures(worst_distance, lu_violations, lone, wide)
+        for line in broken:
+            print(f"rules.py: {line}", file=sys.stderr)
+        return 1 if broken else 0
     return 0
 
 

@@ -238,3 +238,25 @@ def test_no_arguments_fails():
     result = run_rules()
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# --check, which stands in for the rows signoff cannot run on a geometry script
+
+@pytest.mark.parametrize("gap, code", [(19.0, 0), (21.0, 1)])
+def test_check_tie_reach(tmp_path, gap, code):
+    gds = write_gds(tmp_path / "reach.gds", nplus(0.0) + tie(gap))
+    result = run_rules("--check", gds)
+    assert result.returncode == code, result.stderr
+
+
+@pytest.mark.parametrize("shift, code", [(0.0, 0), (-0.01, 1)])
+def test_check_wide_space(tmp_path, shift, code):
+    boxes = pair(METALS["m2"], 0.5, 2.0, 0.24 + shift) + nplus(30.0) + tie(40.0)
+    result = run_rules("--check", write_gds(tmp_path / "pair.gds", boxes))
+    assert result.returncode == code, result.stderr
+
+
+def test_check_without_tie_fails(tmp_path):
+    result = run_rules("--check", write_gds(tmp_path / "lone.gds", nplus(0.0)))
+    assert result.returncode == 1
+    assert "no substrate tie" in result.stderr
