@@ -99,8 +99,9 @@ at every corner, with 100 ps edges through a two-inverter driver.
 Results
 -------
 
-All figures are from ``signoff run signoff/alpzet.toml`` on 2026-12-25, on the schematic (the
-transistor netlists with estimated wire loads; the array is not drawn yet).
+All figures are from the CI run of 2026-12-25 on commit c82f684 (``signoff run`` of
+``signoff/alpzet.toml`` and ``signoff/alpzet_core.toml``). The bit cell and the array are the
+extracted layouts, capacitance only, and the periphery is its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +112,7 @@ transistor netlists with estimated wire loads; the array is not drawn yet).
      - Where
    * - CLK rising to DOUT, 15 fF
      - 4 ns at most
-     - 2.195 ns
+     - 2.958 ns
      - ss, 1.08 V, 110 C
    * - read SNM, smaller lobe
      - 150 mV at least
@@ -119,25 +120,59 @@ transistor netlists with estimated wire loads; the array is not drawn yet).
      - fs, 1.08 V, 110 C
    * - read SNM sigma/mean, each lobe, 50 samples
      - 0.1694 at most (Z 5.9)
-     - 0.0851
+     - 0.0834
      - fs, 1.08 V, 110 C
    * - write margin
      - 250 mV at least
-     - 287.3 mV
+     - 275.0 mV
+     - sf, 1.08 V, -20 C
+   * - write margin sigma/mean, each direction, 50 samples
+     - 0.1694 at most (Z 5.9)
+     - 0.0814
      - sf, 1.08 V, -20 C
    * - sense margin sigma/mean, 30 samples
      - 0.1694 at most (Z 5.9)
-     - 0.1044
+     - 0.1146
      - sf, 1.08 V, -20 C
+   * - lowest read bitline, share of VDD
+     - 50 % at least
+     - 51.6 %
+     - fs, 1.08 V, 110 C
    * - standby current a bit
      - 10 nA at most
-     - 8.78 nA
+     - 9.267 nA
+     - ff, 1.32 V, 110 C
+   * - standby current a bit, array alone
+     - 5.7 nA at most
+     - 5.019 nA
      - ff, 1.32 V, 110 C
    * - power, 100 MHz, alternating reads and writes
      - 0.5 mW at most
-     - 0.181 mW
+     - 0.189 mW
      - tt, 1.2 V, 27 C
    * - wrong bits of 512, checkerboard and inverse
      - 0
      - 0
      - every corner
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Size
+     - Area
+   * - bit cell pitch
+     - 3.63 x 1.28 um
+     - 4.65 um2
+   * - bit cell bounding box, with the shared edge shapes
+     - 4.12 x 2.20 um
+     - 9.06 um2
+   * - 16 x 16 array
+     - 58.57 x 21.64 um
+     - 1267.5 um2, 4.95 um2 a bit
+
+The cell is drawn under the kit's ordinary logic rules with no SRAM marker (``doc/alpzet_bitcell.png``,
+``doc/alpzet_array.png``). The periphery is not drawn yet.

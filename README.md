@@ -3,8 +3,9 @@
 alpzet is a 256-bit single-port synchronous 6T SRAM hard macro for the register files and small
 caches of a processor, on IHP SG13G2 with sg13_lv devices at 1.2 V (1.08 to 1.32 V, -20 to 110 C).
 It holds 32 words of 8 bits on 16 rows and 16 columns, and one rising clock edge starts one read or
-one write at 100 MHz. This first cut is the whole macro as hand-written transistor netlists,
-simulated in ngspice on the schematic with estimated wire loads. The array is not drawn yet.
+one write at 100 MHz. The bit cell and the 16 x 16 array are drawn by klayout.db scripts under the
+kit's ordinary logic rules and signed off for DRC, LVS and extraction. The periphery is hand-written
+transistor netlists, and the whole macro is simulated in ngspice with the extracted cell and array.
 
 ```
             CLK CE WE ADDR[4:0] DIN[7:0]
@@ -15,7 +16,8 @@ simulated in ngspice on the schematic with estimated wire loads. The array is no
             | clock, precharge,  |   rdstart  +--------------+                 v
             | wordline and write |----------->| alpzet_delay |   +---------------------------+
             | enables            |<-----------|  sae         |   | alpzet_array              |
-            +--------------------+    sae     +------+-------+   | 16 x 16 alpzet_bitcell    |
+            +--------------------+  isolate_b +------+-------+   | 16 x 16 alpzet_bitcell    |
+              |                     cut              |
               | pre_b, rsel, wsel, wen, d0..d7       |           +---------------------------+
               v                                      |             bl/blb 2b and 2b+1, b = 0..7
             +------------------------------------+   |                    |
@@ -28,63 +30,134 @@ simulated in ngspice on the schematic with estimated wire loads. The array is no
 
 ## Results
 
-Every figure below comes from one run, `signoff run signoff/alpzet.toml` on 2026-12-25 (build
-`build/signoff/alpzet/spec/table.md` and `values.csv` of that run), on the schematic: the
-hand-written transistor netlists with estimated wire loads, no layout extracted. Its verdict was
-SIGNOFF FAIL only because `signoff/pending` still held a row for the stretch row
-`model_vmin_stretch`, which gates nothing and so can hold no pending row; that row is gone since.
+Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of c82f684 with
+an empty HOME, which ran `signoff run` on both configurations; its `spec/table.md` and
+`values.csv`). The bit cell and the array are the extracted layouts (capacitance only) in every
+bench, and the periphery blocks (row decoder, column mux, write driver, sense amplifier, delay and
+control) are their schematics. signoff marks a row "met on the schematic" when any block of its
+bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of signoff/pending.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | met |
-| read_snm_z (smaller lobe, 50 samples) | sigma/mean at most 0.1694 | 0.0422 | ff, 1.08 V | met |
-| read_snm_z_q0 (project row, 50 samples) | sigma/mean at most 0.1694 | 0.0851 | fs, 1.08 V | met |
-| read_snm_z_q1 (project row, 50 samples) | sigma/mean at most 0.1694 | 0.0719 | fs, 1.08 V | met |
-| write_margin | at least 250 mV | 287.3 mV | sf, 1.08 V, -20 C | met |
-| sense_margin_z0 (30 samples) | sigma/mean at most 0.1694 | 0.1044 | sf, 1.08 V | met |
-| sense_margin_z1 (30 samples) | sigma/mean at most 0.1694 | 0.0977 | sf, 1.08 V | met |
-| access | at most 4 ns | 2.195 ns | ss, 1.08 V, 110 C | met |
-| access_stretch | at most 2.5 ns | 2.195 ns | ss, 1.08 V, 110 C | met (stretch) |
-| standby_leakage | at most 10 nA a bit | 8.78 nA a bit | ff, 1.32 V, 110 C | met |
-| power | at most 0.5 mW | 0.181 mW | tt, 1.2 V | met |
-| function_typical | 0 of 512 bits wrong | 0 | tt, 1.2 V | met |
-| function | 0 of 512 bits wrong | 0 at every corner | all five corners | met |
-| write_close_before_data (project row) | at least 0 ns | 0.188 ns | ff, 1.32 V, -20 C | met |
-| read_then_write_no_wordline (project row) | at most 100 mV | 21.8 mV | ss, 1.08 V, 110 C | met |
-| model_snm_agreement, model_vmin_stretch | | not measured | | the error model is not built yet |
-| bist_bench and the eight other bist rows | | not measured | | the self-test controller is not built yet |
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | extracted cell | met |
+| read_snm_z (smaller lobe, 50 samples) | sigma/mean at most 0.1694 | 0.0444 | ff, 1.08 V | extracted cell | met |
+| read_snm_z_q0, q1 (project rows, 50 samples) | sigma/mean at most 0.1694 | 0.0695, 0.0834 | fs, 1.08 V | extracted cell | met |
+| write_margin | at least 250 mV | 275.0 mV | sf, 1.08 V, -20 C | extracted cell, schematic driver and mux | met |
+| write_margin_crossings (project row) | at least 250 mV | 280.4 mV | ss, 1.08 V, -20 C | as write_margin | met |
+| write_margin_z_q0, q1 (project rows, 50 samples) | sigma/mean at most 0.1694 | 0.0695, 0.0814 | sf, 1.08 V | as write_margin | met |
+| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.1146, 0.0954 | sf, 1.08 V | extracted cells, schematic periphery | met |
+| access | at most 4 ns | 2.958 ns | ss, 1.08 V, 110 C | extracted array, schematic periphery | met |
+| access_stretch | at most 2.5 ns | 2.958 ns | ss, 1.08 V, 110 C | as access | missed (stretch) |
+| read_high_bitline (project row) | at least 90 % of VDD | 98.8 % | fs, 1.08 V | as access | met |
+| read_low_bitline (project row) | at least 50 % of VDD | 51.6 % | fs, 1.08 V | as access | met |
+| write_high_bitline (project row) | at least 90 % of VDD | 91.8 % | fs, 1.08 V | as access | met |
+| write_path_low (project row) | at least -100 mV | -56.1 mV | sf, 1.08 V | as access | met |
+| standby_leakage | at most 10 nA a bit | 9.267 nA a bit | ff, 1.32 V, 110 C | as access | met |
+| power | at most 0.5 mW | 0.1888 mW | tt, 1.2 V | as access | met |
+| function_typical, function | 0 of 512 bits wrong | 0 at every corner | all five corners | as access | met |
+| write_close_before_data (project row) | at least 0 ns | 0.307 ns | ff, 1.32 V, -20 C | as access | met |
+| read_then_write_no_wordline (project row) | at most 100 mV | 6.2 mV | ff, 1.32 V, -20 C | as access | met |
+| alpzet_core: read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | extracted cell | met |
+| alpzet_core: array_leakage, array_leakage_budget (project row, at most 5.7) | at most 10 nA a bit | 5.019 nA a bit | ff, 1.32 V, 110 C | extracted array | met |
+| alpzet_core: drc, lvs, pex | zero errors, match | 0 errors, both cells match | | both layouts | passed |
+| LU.b and wide-line spacing (`make rules`) | 20 um, 0 violations | 1.397 um, 0 violations | | both layouts | met, see below |
+| model_snm_agreement, model_vmin_stretch | | not measured | | | the error model is not built yet |
+| bist_bench and the eight other bist rows | | not measured | | | the self-test controller is not built yet |
 
-The row `write_margin_crossings` (project row, at least 250 mV at ss and ff, -20 C and 110 C,
-1.08 V) was added after that run. In the CI run of the same day (Run times) it gave 288.3 mV at
-ss, -20 C and 458.4 mV at ff, 110 C, both on the schematic; its other two points repeat the locked
-ss and ff corners.
+The four rule rows of signoff/alpzet_core.toml stand in signoff/pending with a reason that starts
+with "tool:". signoff voids a command bench that never reads the netlist it writes, and
+layout/rules.py measures the drawn GDS, which no netlist describes. `make rules`, which runs
+layout/rules.py with `--check` on both GDS files as part of `make test`, stands in and fails CI on
+any violation. No line of the drawn core is wide enough for the wide-line rules, so their worst
+margin is the Metal1 rule itself (0.220 um).
 
-Figures at each corner from the signoff run above (the access bench at 1.08 V, the function bench at each
-corner's own supply):
+Figures at each corner from the same CI run (access bench at 1.08 V, function bench at each
+corner's own supply; the sense split is the mean of 30 mismatch samples of the sense bench's first
+read after an idle):
 
-| Corner | access (ns) | wordline enable to SAE (ns) | bitline split at SAE (mV) | read SNM (mV) | write margin (mV) | function bits wrong | function run, wall (min) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.748 | 0.173 | 225.1 | 232.5 | 367.5 | 0 | 32.5 |
-| ss | 2.195 | 0.223 | 211.1 | 238.1 | 351.7 | 0 | 29.3 |
-| ff | 1.393 | 0.134 | 231.7 | 220.3 | 397.4 | 0 | 34.9 |
-| sf | 1.754 | 0.165 | 192.9 | 264.0 | 287.3 | 0 | 32.4 |
-| fs | 1.769 | 0.185 | 253.8 | 183.2 | 463.8 | 0 | 31.1 |
+| Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | lowest read bitline (%) | written high bitline (%) | function bits wrong | function halves, wall (min) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.374 | 0.392 | 295.7 | 253.1 | 55.7 | 93.0 | 0 | 31.5, 31.6 |
+| ss | 2.958 | 0.511 | 290.6 | 220.4 | 59.3 | 93.2 | 0 | 29.0, 28.5 |
+| ff | 1.879 | 0.304 | 297.2 | 286.3 | 56.8 | 93.1 | 0 | 33.5, 33.2 |
+| sf | 2.423 | 0.358 | 254.5 | 185.5 | 63.2 | 94.1 | 0 | 31.7, 32.0 |
+| fs | 2.362 | 0.440 | 325.9 | 256.6 | 51.6 | 91.8 | 0 | 29.2, 30.3 |
+
+The sense bench's first read after an idle splits 4 to 27 % less than the access bench's read,
+which follows other accesses, so the sense rows are judged on the smaller of the two. The offset
+sigma of the sense amplifier through the column mux was 9.4 to 10.3 mV over the five corners.
+
+## Crossings
+
+`make crossings` ran the short benches once, with no mismatch, at the crossings of the
+specification's ranges, on the extracted cell and array (2026-12-25, commit c82f684 for the access
+bench at ss_cold, ff_hot_low, ss_bcs and ff_wcs, 55858ab for the rest, whose circuits are the same).
+
+| Corner | read SNM (mV) | write margin (mV) | sense split (mV) | access (ns) | lowest read bitline (%) | written high bitline (%) |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, -20 C (ss_cold) | 266.7 | 280.4 | 185.0 | 3.061 | 50.8 | 93.7 |
+| ff, 1.08 V, 110 C (ff_hot_low) | 177.9 | 442.4 | 257.2 | 1.905 | 62.3 | 92.6 |
+| ss devices, bcs passives, 1.08 V, 110 C (ss_bcs) | 238.1 | 344.1 | 224.4 | 2.947 | 59.3 | 93.2 |
+| ff devices, wcs passives, 1.32 V, -20 C (ff_wcs) | 220.3 | 383.0 | 291.4 | 1.885 | 56.8 | 93.1 |
+
+Standby leakage is specified at ff, 1.32 V, 110 C only. With wcs passives at those conditions it
+is 9.267 nA a bit, the same as with the bcs passives of the locked corner. Every locked row holds at
+the crossings, and the project row read_low_bitline holds by 0.8 % of VDD at ss, -20 C. The stretch
+access row is missed at ss_cold and ss_bcs as at ss.
+
+## Layout
+
+![bit cell](doc/alpzet_bitcell.png)
+
+![array](doc/alpzet_array.png)
+
+The bit cell is drawn by layout/bitcell.py with klayout.db under the kit's ordinary logic rules,
+with no SRAM marker and no relaxed rule, and the array by layout/array.py, which places 16 by 16
+mirrored cells and labels the bitlines, wordlines and supplies on its edges. A cell and its
+mirrored neighbours share bitline contacts, supply rails and ties. Each cell carries a share of a
+substrate tie at two of its corners and a well tie abutted to each pull-up's source, so the cell
+alone is LVS-clean with its wells tied inside, and no N+ area lies farther than 1.4 um from a
+substrate tie (LU.b allows 20 um). A Metal4 strap joins the cell's two vss rails and a Metal3 bus
+under row 0 joins the columns' vdd lines.
+
+| Figure | Value | Source |
+|---|---|---|
+| cell pitch | 3.63 x 1.28 um, 4.65 um2 | layout/bitcell.py |
+| cell bounding box (lvs figure alpzet_bitcell.area_um2) | 4.12 x 2.20 um, 9.064 um2 | CI run below |
+| array (lvs figure alpzet_array.area_um2) | 58.57 x 21.64 um, 1267.5 um2 | CI run below |
+| area a bit | 4.95 um2 from the array, 4.65 um2 at the cell pitch | |
+| extracted wiring | 3.49 fF in the cell, 684 fF in the array | pex of signoff/alpzet_core.toml |
+
+The cell's bounding box is larger than its pitch because the shared edge shapes (half contacts,
+pads and well) overhang it. The pitch is over the 4 um2 aimed at: each cell has two NMOS to PMOS
+gaps of 0.64 um set by the NWell rules, and an edge strip of 0.54 um between mirrored columns holds
+the substrate tie and the wordline contact. The kit's own SRAM cell is 2.81 x 1.07 um with its SRAM
+marker and relaxed rules.
 
 ## Run times
 
-The function bench simulates 1,310 ns of the whole macro (2,483 devices). `make slice` runs its
-first 110 ns (ten clock edges) at ss on one ngspice thread: 172.8 s of CPU,
-which projects to 34.3 min for the whole bench at ss (run on 2026-12-25 while the signoff run above
-loaded all eight cores). The bench's `minutes` is 69, twice that projection rounded up. Only ss was
-projected; that projection is under 50 min and every corner took at most 34.9 min in the runs below,
-so the function bench stays one deck. In the signoff run above the five
-function corners took 29.3 to 34.9 min of wall time each, run side by side, and the whole run took
-48.5 min on 8 cores, with three more single-thread simulations of this project running beside it.
+CI, `.ci/run` on a clean clone of c82f684 with an empty HOME on 2026-12-25, passed (exit 0) with
+SIGNOFF OPEN on both configurations. Its test command (`make test`: generator check, 155 Python
+tests, `make rules` and both `signoff run` at the same time) took 2,620 s, 43.7 min, on 8 cores. For
+its first 20 minutes the four access runs of `make crossings` (one thread each) ran beside it. The
+shell's `times` gave 309.3 min of user and 0.8 min of system CPU for everything the test command
+ran. That is over the 200 CPU-min that CI must stay under, so on a machine with 2 cores the same
+CI would take about 155 min, past its 120 min. The function bench takes most of it.
 
-CI, `.ci/run` on a clean clone with an empty HOME on 2026-12-25, passed with SIGNOFF OPEN and
-`function_typical` met at tt. Its test command (`make test`: generator check, 93 Python tests and
-the whole `signoff run`) took 2,884 s, 48.1 min, on 8 cores, with `make` (one single-thread
-simulation at a time) running beside it; its five function corners took 28.9 to 34.7 min each.
+The function bench runs its two halves side by side, 660 ns and 670 ns of the whole macro (2,567
+devices) with the extracted array. In the CI run each half took 28.5 to 33.5 min of ngspice's
+analysis time, ten halves at once beside the other benches, so that time is wall time on a shared
+machine rather than CPU. The bench's `minutes` is 90. A larger maximum time step or KLU, which cut
+the CPU by up to a third in 30 ns trials, stopped some corners on the extracted array (design
+notes, Function bench stopped on the supply ramp), so the time step is capped at the printing
+step, 0.05 ns. `make slice` ran the first 110 ns of the ramp half at ss on the schematic array:
+274 s at a 0.05 ns cap and 250 s at a 0.1 ns cap of ngspice's analysis time (commit 55858ab,
+with the machine loaded by about 12 runs).
+
+The sense bench took about 16 s of CPU a sample before the offset search ran every step to its end
+and 20 s after (one sample at tt by hand and through `signoff sim`, loaded machine), against 28 s
+for the first cut's decks. The analog configuration ran in under a minute, with drc 9 s, lvs 3 s
+and pex 3 s.
 
 ## Design
 
@@ -93,38 +166,44 @@ gate length of its pull-up, at fixed widths, following the cell sizing by gate l
 al. (V_MIN extraction methodology, Layout definition, Table 3). The access device sits at minimum
 width, so length is the knob that is left, and it is kept at 0.15 um because the kit's sg13_lv nmos
 leaks more as its channel grows (see the design notes). The sense amplifier and the sense-enable
-delay are sized to at least the cell's Z-score of 5.9: the StrongARM input pair sets an offset
-sigma of 7.9 to 10.2 mV over the five corners (30 samples each), and the delay chain is trimmed by
-its gate length to a bitline split at sense enable of 193 to 254 mV (access bench, 1.08 V). With
-the cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.104 at sf, a Z of
-9.6. These figures are from the signoff run named under Results, on the schematic.
+delay are sized to at least the cell's Z-score of 5.9. The StrongARM input pair sets an offset
+sigma of 9.4 to 10.3 mV over the five corners (30 samples each, measured through the column mux),
+and the delay chain is trimmed by the gate length of each stage. Its first stage cuts the wordline,
+so a read swings its bitline by less than half the supply, and its second opens the read mux and
+fires sense enable, which gives a split of 185 to 286 mV on the first read after an idle. With the
+cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.1146 at sf, a Z of 8.7.
+These figures are from the CI run named under Results, with the extracted cells.
 
 | Block | File | Content |
 |---|---|---|
-| alpzet_bitcell | spice/alpzet_bitcell.sp | 6T cell, pull-down 0.50/0.13, access 0.15/0.15, pull-up 0.15/0.20 um |
-| alpzet_array | spice/alpzet_array.sp | 16 x 16 cells with estimated bitline (8 fF) and wordline (10 fF) wire, typed out by spice/make_array.py |
+| alpzet_bitcell | spice/alpzet_bitcell.sp | 6T cell, pull-down 0.50/0.13, access 0.15/0.15, pull-up 0.15/0.20 um; drawn by layout/bitcell.py |
+| alpzet_array | spice/alpzet_array.sp | 16 x 16 cells, typed out by spice/make_array.py; drawn by layout/array.py, whose extraction brings the wire |
 | alpzet_rowdec | spice/alpzet_rowdec.sp | NAND2 predecode, NOR2 row select, wlen gate, wordline drivers behind a shared header |
-| alpzet_colmux | spice/alpzet_colmux.sp | precharge and equalise of both columns and the sense nodes, PMOS read mux, NMOS write mux |
-| alpzet_wdrv | spice/alpzet_wdrv.sp | NMOS pull-downs gated by WEN and data, cross-coupled PMOS hold |
+| alpzet_colmux | spice/alpzet_colmux.sp | precharge and equalise of both columns and the sense nodes, PMOS read mux, NMOS write mux, cross-coupled PMOS keeper on each pair |
+| alpzet_wdrv | spice/alpzet_wdrv.sp | NMOS pull-downs gated by WEN and data, WD and WDB precharged while WEN is low, cross-coupled PMOS hold |
 | alpzet_sense | spice/alpzet_sense.sp | StrongARM latch, isolating inverters, NOR latch, DOUT driver |
-| alpzet_delay | spice/alpzet_delay.sp | two-stage chain from the read start, AND with it, SAE buffer for eight amplifiers |
-| alpzet_ctrl | spice/alpzet_ctrl.sp | clock buffer, 15 input latches, precharge, wordline, write and read enables, column selects |
-| alpzet | spice/alpzet.sp | top level, 2,483 devices |
+| alpzet_delay | spice/alpzet_delay.sp | two-stage chain from the read start: the first stage cuts the wordline, the second opens the read mux (isolate_b) and fires SAE through a buffer for eight amplifiers |
+| alpzet_ctrl | spice/alpzet_ctrl.sp | clock buffer, 15 input latches, precharge, wordline, write and read enables, column selects, wordline-driver header from the latched CE |
+| alpzet | spice/alpzet.sp | top level, 2,567 devices |
 
 The datasheet (doc/datasheet.rst) gives the ports, the cycle and the timing. The design review
 table is in doc/design_review.rst and the failures met while designing in doc/design_notes.rst.
 
 ## Running
 
-`make` regenerates the array netlist and the bench stimulus, runs every bench once at the typical
-corner through `signoff sim` and prints its figures. `make test` is what CI runs: it checks that
-the committed array netlist and stimulus equal their generators' output, runs the Python tests
-(`pytest`), and runs `signoff run` whole on each configuration in signoff/. `make slice` times
-the first ten clock cycles of the function bench at ss on one thread and prints the projected run.
-`make` took about 40 min and `make test` 48 min on the machine described under Run times.
+`make` regenerates the array netlist and the bench stimulus, draws the cell and the array, runs
+every bench once at the typical corner through `signoff sim`, side by side, and prints its
+figures. `make test` is what CI runs: it checks that the committed array netlist and stimulus
+equal their generators' output, runs the Python tests (`pytest`), checks the drawn core against
+LU.b and the wide-line spacing rules (`make rules`), and runs `signoff run` whole on both
+configurations at the same time. `make layout` writes build/gds/alpzet_bitcell.gds and
+build/gds/alpzet_array.gds, and `make plots` draws the two pictures in doc/ from them.
+`make crossings` runs the short benches once at the crossing corners of crossings/alpzet_crossings.toml.
+`make slice` times the first ten clock cycles of the function bench's ramp half at ss on one thread.
 
-The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, Python 3 with numpy, scipy
-and pytest, and `signoff`, the machine's sign-off command, which judges every row of
-signoff/alpzet.limits.toml over the corners and mismatch samples. The last line of its output is
-its verdict, and only SIGNOFF PASS is signed off. While rows stand in signoff/pending the verdict is
-SIGNOFF OPEN, and CI prints that list.
+The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module,
+Magic and Netgen, Python 3 with numpy, scipy and pytest, and `signoff`, the machine's sign-off
+command, which judges every row of signoff/alpzet.limits.toml and signoff/alpzet_core.limits.toml
+over the corners and mismatch samples and signs off the drawn cells' DRC, LVS and extraction. The
+last line of its output is its verdict, and only SIGNOFF PASS is signed off. While rows stand in
+signoff/pending the verdict is SIGNOFF OPEN, and CI prints that list.
