@@ -184,6 +184,19 @@ def cell_state(data_of, prefix="xdut.xarray"):
     return lines
 
 
+def cell_check(data_of, at_ns, prefix="xdut.xarray"):
+    """Counts in lost every cell whose q and qb are not 0.9 of the supply apart in the direction data_of gives."""
+    lines = []
+    for row in range(16):
+        for column in range(16):
+            cell = f"{row}_{column}"
+            lines.append(f"meas tran q{cell} find v({prefix}.q{cell}) at={at_ns:g}n")
+            lines.append(f"meas tran qb{cell} find v({prefix}.qb{cell}) at={at_ns:g}n")
+            high, low = (f"q{cell}", f"qb{cell}") if data_of(row, column) else (f"qb{cell}", f"q{cell}")
+            lines.append(f"let lost = lost + (({high} - {low}) lt 0.9 * supply)")
+    return lines
+
+
 def output_latches_low():
     return ".ic " + " ".join(f"v(xdut.xsense{bit}.q)=0 v(xdut.xsense{bit}.qn)={{vdd}}" for bit in range(8))
 
@@ -339,13 +352,7 @@ def leakage_run():
              "meas tran current avg i(vsupply) from=20n to=30n",
              "let leakage_na_per_bit = -current / 256 * 1e9",
              "let lost = 0"]
-    for row in range(16):
-        for column in range(16):
-            cell = f"{row}_{column}"
-            lines.append(f"meas tran q{cell} find v(xdut.xarray.q{cell}) at=30n")
-            lines.append(f"meas tran qb{cell} find v(xdut.xarray.qb{cell}) at=30n")
-            high, low = (f"q{cell}", f"qb{cell}") if (row + column) & 1 else (f"qb{cell}", f"q{cell}")
-            lines.append(f"let lost = lost + (({high} - {low}) lt 0.9 * supply)")
+    lines += cell_check(checkerboard_cell, 30)
     for bit in range(8):
         lines.append(f"meas tran dout{bit}_level find v(dout{bit}) at=30n")
         lines.append(f"let lost = lost + (dout{bit}_level gt 0.1 * supply)")

@@ -1,14 +1,15 @@
 import re
 
-from benches.make_array_leakage import holds_one, run, state
+from benches.make_array_leakage import run, state
+from benches.make_stimulus import checkerboard_cell
 from spice.make_array import netlist
 
 
 def test_checkerboard_parity():
-    assert not holds_one(0, 0)
-    assert holds_one(0, 1)
-    assert holds_one(1, 0)
-    assert not holds_one(15, 15)
+    assert not checkerboard_cell(0, 0)
+    assert checkerboard_cell(0, 1)
+    assert checkerboard_cell(1, 0)
+    assert not checkerboard_cell(15, 15)
 
 
 def test_every_node_is_set_once():
