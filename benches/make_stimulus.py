@@ -116,58 +116,75 @@ def transient(cycles, step_ns=0.05, preset=False):
     return f"tran {step_ns:g}n {edge_ns(len(cycles)):g}n" + (" uic" if preset else "")
 
 
+# a measure that fails leaves this value behind, which no voltage or time in the run can reach
+MISSING = 1e9
+
+
+class Measures:
+    """meas lines that each start from MISSING, so a failed one shows."""
+
+    def __init__(self):
+        self.lines, self.names = [], []
+
+    def add(self, name, text):
+        self.names.append(name)
+        self.lines += [f"let {name} = {MISSING:g}", f"meas tran {name} {text}"]
+
+    def worst(self, total, name, keep):
+        """total becomes the lower (keep = 'lt') or higher (keep = 'gt') of itself and name."""
+        self.lines.append(f"let {total} = {total} + ({name} - {total}) * ({name} {keep} {total})")
+
+    def count_missing(self):
+        return ["let missing = 0"] + [f"let missing = missing + ({name} ge {MISSING:g})" for name in self.names]
+
+
 def supply_lines():
     return [f"meas tran supply find v(vdd) at={FIRST_EDGE_NS - 1:g}n", "let half = 0.5 * supply"]
 
 
-def measured(name, command):
-    """A measure that leaves an impossible value behind when it fails, and counts the failure."""
-    return [f"let {name} = {MISSING:g}", command.format(name=name),
-            f"let missing = missing + ({name} ge {MISSING:g})"]
-
-
-def scored_reads(cycles):
+def scored_reads(cycles, measures):
     """Samples DOUT just before the next edge and counts the bits that are not at the right rail."""
-    lines = ["let errors = 0", "let scored = 0", "let missing = 0"]
+    measures.lines += ["let errors = 0", "let scored = 0"]
     for cycle, (_, word, data, scored) in enumerate(cycles):
         if not scored:
             continue
         at = edge_ns(cycle + 1) - SAMPLE_BEFORE_EDGE_NS
-        lines.append(f"* cycle {cycle}, word {word}, expect {data:02x}")
+        measures.lines.append(f"* cycle {cycle}, word {word}, expect {data:02x}")
         for bit in range(8):
             name = f"c{cycle}_b{bit}"
-            lines += measured(name, f"meas tran {{name}} find v(dout{bit}) at={at:g}n")
+            measures.add(name, f"find v(dout{bit}) at={at:g}n")
             wrong = f"{name} lt 0.9 * supply" if data >> bit & 1 else f"{name} gt 0.1 * supply"
-            lines.append(f"let errors = errors + ({wrong})")
-            lines.append("let scored = scored + 1")
-    return lines
+            measures.lines += [f"let errors = errors + ({wrong})", "let scored = scored + 1"]
 
 
 def function_ramp_run(cycles):
-    lines = [HEADER.rstrip(), transient(cycles), *supply_lines(),
-             *scored_reads(cycles)]
+    measures = Measures()
+    scored_reads(cycles, measures)
 
     # the row written in cycle 1 must close before the next word's data reaches a driver
     _, word, _, _ = cycles[1]
     fall = edge_ns(1) + PERIOD_NS / 2
-    lines += [f"* write of word {word} in cycle 1",
-              *measured("wl_closed", f"meas tran {{name}} when v(xdut.wl{word >> 1})=0.2 fall=1 from={fall:g}n"),
-              *measured("data_moves", f"meas tran {{name}} when v(xdut.d0)=$&half cross=1 from={fall:g}n"),
-              "let wl_to_data_ns = (data_moves - wl_closed) * 1e9"]
+    measures.lines.append(f"* write of word {word} in cycle 1")
+    measures.add("wl_closed", f"when v(xdut.wl{word >> 1})=0.2 fall=1 from={fall:g}n")
+    measures.add("data_moves", f"when v(xdut.d0)=$&half cross=1 from={fall:g}n")
+    measures.lines.append("let wl_to_data_ns = (data_moves - wl_closed) * 1e9")
+    lines = [HEADER.rstrip(), transient(cycles), *supply_lines(), *measures.lines, *measures.count_missing()]
     return "\n".join(lines) + "\n"
 
 
 def function_preset_run(cycles):
-    lines = [HEADER.rstrip(), transient(cycles, preset=True), *supply_lines(),
-             *scored_reads(cycles)]
+    measures = Measures()
+    scored_reads(cycles, measures)
 
     # the preset word is read and the first inverse write follows, with the inputs turning to it as soon as
     # the hold time ends, so wlen must not pulse again before the next edge
-    lines += ["* read in cycle 0, followed by a write",
-              *measured("sae_read", f"meas tran {{name}} when v(xdut.sae)=$&half rise=1 from={edge_ns(0):g}n"),
-              "let after_sae = sae_read + 0.3e-9",
-              *measured("wlen_peak", f"meas tran {{name}} max v(xdut.wlen) from=$&after_sae to={edge_ns(1) - 0.05:g}n"),
-              "let wlen_after_read_mv = wlen_peak * 1e3"]
+    measures.lines.append("* read in cycle 0, followed by a write")
+    measures.add("sae_read", f"when v(xdut.sae)=$&half rise=1 from={edge_ns(0):g}n")
+    measures.lines.append("let after_sae = sae_read + 0.3e-9")
+    measures.add("wlen_peak", f"max v(xdut.wlen) from=$&after_sae to={edge_ns(1) - 0.05:g}n")
+    measures.lines.append("let wlen_after_read_mv = wlen_peak * 1e3")
+    lines = [HEADER.rstrip(), transient(cycles, preset=True), *supply_lines(), *measures.lines,
+             *measures.count_missing()]
     return "\n".join(lines) + "\n"
 
 
@@ -204,28 +221,6 @@ def output_latches_low():
 def access_cycles():
     """Two words of opposite data, then reads that move DOUT down and up whatever it held at power-up."""
     return [(1, 30, 0x00, False), (1, 1, 0xFF, False), (0, 1, 0xFF, False), (0, 30, 0x00, False), (0, 1, 0xFF, False)]
-
-
-# a measure that fails leaves this value behind, which no voltage or time in the run can reach
-MISSING = 1e9
-
-
-class Measures:
-    """meas lines that each start from MISSING, so a failed one shows."""
-
-    def __init__(self):
-        self.lines, self.names = [], []
-
-    def add(self, name, text):
-        self.names.append(name)
-        self.lines += [f"let {name} = {MISSING:g}", f"meas tran {name} {text}"]
-
-    def worst(self, total, name, keep):
-        """total becomes the lower (keep = 'lt') or higher (keep = 'gt') of itself and name."""
-        self.lines.append(f"let {total} = {total} + ({name} - {total}) * ({name} {keep} {total})")
-
-    def count_missing(self):
-        return ["let missing = 0"] + [f"let missing = missing + ({name} ge {MISSING:g})" for name in self.names]
 
 
 def pair(word, bit, data):
