@@ -162,22 +162,24 @@ def test_ten_micron_rule_needs_both(tmp_path):
     assert figures(run_rules(gds))["m1_f_violations"] == 0
 
 
+def stacked_pairs(metal, spaces):
+    """One wide pair a space, 10 um apart."""
+    boxes = []
+    for row, space in enumerate(spaces):
+        boxes += pair(METALS[metal], 0.5, 2.0, space, y=10.0 * row)
+    return boxes
+
+
 @pytest.mark.parametrize("order", [(0.25, 0.27), (0.27, 0.25)])
 def test_worst_margin_either_order(tmp_path, order):
-    boxes = []
-    for row, space in enumerate(order):
-        boxes += pair(METALS["m3"], 0.5, 2.0, space, y=10.0 * row)
-    values = figures(run_rules(write_gds(tmp_path / "two.gds", boxes)))
+    values = figures(run_rules(write_gds(tmp_path / "two.gds", stacked_pairs("m3", order))))
     assert values["m3_e_worst_margin_um"] == pytest.approx(0.01, abs=0.0005)
     assert values["m3_e_violations"] == 0
 
 
 @pytest.mark.parametrize("order", [(0.23, 0.20), (0.20, 0.23)])
 def test_violations_counted_either_order(tmp_path, order):
-    boxes = []
-    for row, space in enumerate(order):
-        boxes += pair(METALS["m4"], 0.5, 2.0, space, y=10.0 * row)
-    values = figures(run_rules(write_gds(tmp_path / "two.gds", boxes)))
+    values = figures(run_rules(write_gds(tmp_path / "two.gds", stacked_pairs("m4", order))))
     assert values["m4_e_worst_margin_um"] == pytest.approx(-0.04, abs=0.0005)
     assert values["m4_e_violations"] == 2
 
