@@ -4,6 +4,7 @@ clock to data out of the whole macro
 .include stimulus/access_sources.inc
 
 .include macro_dut.inc
+.option klu
 
 .control
 set num_threads=1

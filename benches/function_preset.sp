@@ -3,6 +3,7 @@ checkerboard preset by .ic, its inverse written over it and read back at 100 MHz
 .include bench_cells.sp
 .include stimulus/function_preset_sources.inc
 .include macro_dut.inc
+.option klu
 
 * the leakage bench's standby state: checkerboard in every cell, 0 in every output latch
 .include stimulus/leakage_state.inc

@@ -3,6 +3,7 @@ checkerboard written from the supply ramp and read back at 100 MHz
 .include bench_cells.sp
 .include stimulus/function_ramp_sources.inc
 .include macro_dut.inc
+.option klu
 
 .control
 set num_threads=1

@@ -26,6 +26,7 @@ xdin6 low din6 vddb 0 inbuf
 xdin7 low din7 vddb 0 inbuf
 
 .include macro_dut.inc
+.option klu
 
 .include stimulus/leakage_state.inc
 

@@ -8,6 +8,7 @@ EDGE_NS = 0.1
 SETUP_NS = 0.8
 HOLD_NS = 0.4
 RAMP_NS = 5.0
+RAMP_STEP_NS = 0.25
 FIRST_EDGE_NS = 10.0
 SAMPLE_BEFORE_EDGE_NS = 0.1
 INPUTS = ["ce", "we"] + [f"addr{i}" for i in range(5)] + [f"din{i}" for i in range(8)]
@@ -64,9 +65,10 @@ def levels(cycles):
 
 
 def pwl(points):
-    words = []
-    for time, level in points:
-        words.append(f"{time:g}n {'{vdd}' if level else '0'}")
+    return wrap([f"{time:g}n {'{vdd}' if level else '0'}" for time, level in points])
+
+
+def wrap(words):
     lines, line = [], "pwl("
     for word in words:
         if len(line) + len(word) > 100:
@@ -93,15 +95,25 @@ def clock_points(count):
     return points
 
 
+def supply_ramp():
+    steps = round(RAMP_NS / RAMP_STEP_NS)
+    return wrap([f"{RAMP_STEP_NS * step:g}n {{{step / steps:g}*vdd}}" for step in range(steps + 1)])
+
+
 def sources(cycles, ramp=True):
-    supply = f"pwl(0 0 {RAMP_NS:g}n {{vdd}})" if ramp else "{vdd}"
     lines = [HEADER.rstrip(),
              f"* {len(cycles)} cycles of {PERIOD_NS:g} ns, first rising edge at {FIRST_EDGE_NS:g} ns,",
-             f"* inputs valid from {SETUP_NS:g} ns before each edge to {HOLD_NS:g} ns after it and inverted elsewhere",
-             f"vsupply vdd 0 {supply}",
-             "* The input buffers stand for registers that are already powered. Ramped with the macro, the",
-             "* clock buffer stopped ngspice with a timestep too small at sf and ss on the extracted array.",
-             "vbuffers vddb 0 {vdd}"]
+             f"* inputs valid from {SETUP_NS:g} ns before each edge to {HOLD_NS:g} ns after it and inverted elsewhere"]
+    if ramp:
+        lines += ["* A linear ramp with a point every 0.25 ns. With KLU and a point at its end alone, the ramp",
+                  "* stopped ngspice with a timestep too small at node clk, at tt with a 0.2 ns maximum step",
+                  "* and at sf with 0.5 ns.",
+                  "vsupply vdd 0 " + supply_ramp()]
+    else:
+        lines.append("vsupply vdd 0 {vdd}")
+    lines += ["* The input buffers stand for registers that are already powered. Ramped with the macro, the",
+              "* clock buffer stopped ngspice with a timestep too small at sf and ss on the extracted array.",
+              "vbuffers vddb 0 {vdd}"]
     lines.append("vclk clk_src 0 " + pwl(clock_points(len(cycles))))
     lines.append("xclk clk_src clk vddb 0 inbuf")
     for name, window_levels in levels(cycles).items():
@@ -110,11 +122,17 @@ def sources(cycles, ramp=True):
     return "\n".join(lines) + "\n"
 
 
-def transient(cycles, step_ns=0.05, preset=False):
-    """The step also caps the time step: a 0.25 ns or 0.1 ns cap stopped some corners on the extracted array."""
+def transient(cycles, step_ns=0.05, preset=False, max_step_ns=None):
+    """Without a maximum step, the printing step caps the time step."""
+    line = f"tran {step_ns:g}n {edge_ns(len(cycles)):g}n"
+    if max_step_ns is not None:
+        line += f" 0 {max_step_ns:g}n"
     # a preset run starts from its .ic levels with no operating point, which took 400 s at ss and ff
-    return f"tran {step_ns:g}n {edge_ns(len(cycles)):g}n" + (" uic" if preset else "")
+    return line + (" uic" if preset else "")
 
+
+# function and power runs, where levels are scored and charge is integrated
+MAX_STEP_NS = 0.5
 
 # a measure that fails leaves this value behind, which no voltage or time in the run can reach
 MISSING = 1e9
@@ -168,7 +186,8 @@ def function_ramp_run(cycles):
     measures.add("wl_closed", f"when v(xdut.wl{word >> 1})=0.2 fall=1 from={fall:g}n")
     measures.add("data_moves", f"when v(xdut.d0)=$&half cross=1 from={fall:g}n")
     measures.lines.append("let wl_to_data_ns = (data_moves - wl_closed) * 1e9")
-    lines = [HEADER.rstrip(), transient(cycles), *supply_lines(), *measures.lines, *measures.count_missing()]
+    lines = [HEADER.rstrip(), transient(cycles, max_step_ns=MAX_STEP_NS), *supply_lines(), *measures.lines,
+             *measures.count_missing()]
     return "\n".join(lines) + "\n"
 
 
@@ -183,8 +202,8 @@ def function_preset_run(cycles):
     measures.lines.append("let after_sae = sae_read + 0.3e-9")
     measures.add("wlen_peak", f"max v(xdut.wlen) from=$&after_sae to={edge_ns(1) - 0.05:g}n")
     measures.lines.append("let wlen_after_read_mv = wlen_peak * 1e3")
-    lines = [HEADER.rstrip(), transient(cycles, preset=True), *supply_lines(), *measures.lines,
-             *measures.count_missing()]
+    lines = [HEADER.rstrip(), transient(cycles, preset=True, max_step_ns=MAX_STEP_NS), *supply_lines(),
+             *measures.lines, *measures.count_missing()]
     return "\n".join(lines) + "\n"
 
 
@@ -325,7 +344,7 @@ def power_cycles():
 def power_run(cycles):
     """Mean power of the macro supply over the alternating cycles."""
     start, stop = edge_ns(2), edge_ns(len(cycles))
-    lines = [HEADER.rstrip(), transient(cycles), *supply_lines(),
+    lines = [HEADER.rstrip(), transient(cycles, max_step_ns=MAX_STEP_NS), *supply_lines(),
              f"meas tran charge integ i(vsupply) from={start:g}n to={stop:g}n",
              f"let power_mw = -charge * supply / {(stop - start) * 1e-9:g} * 1e3"]
     return "\n".join(lines) + "\n"

@@ -4,6 +4,7 @@ supply power of the macro at 100 MHz, reads and writes alternating
 .include stimulus/power_sources.inc
 
 .include macro_dut.inc
+.option klu
 
 .control
 set num_threads=1

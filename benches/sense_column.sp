@@ -140,11 +140,11 @@ xsense7 vdd vdd sae dummy7 vdd 0 alpzet_sense
 
 .csparam half={vdd/2}
 
-* A relative tolerance of 1e-4 makes the split independent of the step cap (0.5 ns and 0.05 ns agree
-* within 0.4 % at tt and ss), while the default 1e-3 moves it by 3 %. The operating point goes straight
-* to gmin stepping, because Newton from zero never converges here and source stepping alone failed on
-* 3 of 30 mismatch samples.
-.option reltol=1e-4 noopiter
+* A relative tolerance of 3e-4 keeps the split within 0.2 % of its value at 1e-4, and 0.5 ns and
+* 0.05 ns step caps agree within 0.4 % at tt and ss, while the default 1e-3 moves it by 3 %. The
+* operating point goes straight to gmin stepping, because Newton from zero never converges here and
+* source stepping alone failed on 3 of 30 mismatch samples.
+.option reltol=3e-4 noopiter klu
 
 .control
 set num_threads=1

@@ -88,7 +88,7 @@ repeat 7
   let blb_level = top - mid * (mid gt 0)
   alter @vbl[pwl] = [ 0 $&top 0.3n $&top 0.5n $&bl_level ]
   alter @vblb[pwl] = [ 0 $&top 0.3n $&top 0.5n $&blb_level ]
-  tran 0.05n 8.25n
+  tran 0.05n 8.25n 0 0.2n
 
   let fired = -1
   meas tran fired when v(sae)=$&half rise=1

@@ -112,14 +112,48 @@ passed at all five corners in 43 to 58 s of CPU. A 0.25 ns maximum step later st
 slice of the ramp half at ss on the schematic array (7.3 ns, node ``xclk.mid``), and a 0.1 ns
 maximum step stopped the access bench at sf on the extracted array, while the same decks with the
 time step capped at their printing step (0.05 ns and 0.02 ns) ran through. Both halves and the
-access bench now run without KLU with the time step capped at their printing step, as the first cut
-did.
+access bench then ran without KLU with the time step capped at their printing step, as the first cut
+did, until the CPU budget brought KLU back (Function bench over the CPU budget).
 
 The preset half's operating point, taken at full supply with every cell and output latch set by
 ``.ic``, cost 400 to 450 s of CPU at ss and ff (gmin stepping failed twice before source stepping
 found it). The half now starts its transient from the ``.ic`` levels with no operating point
 (``uic``). Its first scored read, word 1 holding 0xFF against output latches preset to 0, came out
 at the rail at ss, tt and ff in 46 to 50 s for the first 30 ns.
+
+Function bench over the CPU budget
+----------------------------------
+
+With the time step capped at 0.05 ns and no KLU, the ten function halves of one CI run used about
+210 of its 309 CPU minutes. Run by hand on the extracted netlists of that CI run (commit c82f684),
+the first 60 ns of the preset half at ss took 112 s of CPU, 81 s with KLU, 65 s with KLU and a
+0.2 ns maximum step, and 65 s with KLU and 0.5 ns. The device evaluation of the PSP model is about
+70 % of the time (perf), and there are 4 to 5 Newton iterations a time point, so only fewer time
+points or a faster matrix solve could help.
+
+KLU with a maximum step of 0.2 or 0.5 ns stopped the ramp half with "timestep too small" at node
+``clk`` while the macro's supply was still rising (tt at 4.0 ns with 0.2 ns, sf at 2.5 ns with
+0.5 ns). The sparse solver passed the same 12 ns at tt. With a point of the supply's PWL every
+0.25 ns along the same linear ramp, the ramp half ran through at all five corners with KLU and a
+0.5 ns maximum step, in 673 to 759 s of CPU a half (eight runs on eight cores), and the preset half
+in 743 to 817 s (ten runs on eight cores). Both halves scored every bit right at every corner.
+Against the CI run, ``wl_to_data_ns`` moved by at most 21 ps (ss and sf, 3 %) and
+``wlen_after_read_mv`` by at most 0.6 mV, where the rows ask for at least 0 ns and at most 100 mV.
+
+Three other ways were tried and dropped. A relative tolerance of 5e-3 cut the first 60 ns by 19 %
+but stopped eight of the ten halves at nodes ``clk`` and ``xclk.mid`` of the clock's input buffer,
+and 0.5 fF and 2 fF on that buffer's nodes did not prevent it. ``method=trap`` stopped the ramp
+half at ff. Input sources with smooth tanh edges, which set no breakpoints, left the iteration
+count as it was (4,064 against 4,207). The access bench stays at a 0.02 ns step, because a 0.05 ns
+cap moved ``access_ns`` by 36 ps at sf and 53 ps at ss. KLU alone cut it from about 200 to 138 s a
+corner with the same figures to the fifth digit, the power bench went from 218 to 119 s with KLU
+and a 0.5 ns maximum step, and the leakage bench from 98 to 40 s with KLU.
+
+The sense bench's 150 samples were the next largest part. The column deck now runs with KLU and a
+relative tolerance of 3e-4, which moved the split by at most 0.2 % against 1e-4 at tt and ss (258.44
+against 257.98 mV at tt), and the offset deck's seven transients with a 0.2 ns maximum step, which
+left the offset within 0.003 mV. One sample at tt went from 21.4 to 14.4 s of CPU through
+``signoff sim``.
 
 Offset deck with its precharge inverted
 ---------------------------------------

@@ -242,7 +242,9 @@ Review of the first cut
      - The function bench is a command bench that runs its two halves side by side, the
        checkerboard from the supply ramp and the inverse written over a checkerboard preset by
        ``.ic``, each scoring its own reads. The preset half starts from its ``.ic`` levels with no
-       operating point. The two configurations run at the same time.
+       operating point. Both halves and the power bench use KLU and a 0.5 ns maximum step, with a
+       point of the supply ramp every 0.25 ns, and the access, leakage and sense column decks use
+       KLU. The two configurations run at the same time.
      - CI time and CPU in the README, Run times.
    * - V7
      - medium
