@@ -124,12 +124,13 @@ at the rail at ss, tt and ff in 46 to 50 s for the first 30 ns.
 Function bench over the CPU budget
 ----------------------------------
 
-With the time step capped at 0.05 ns and no KLU, the ten function halves of one CI run used about
-210 of its 309 CPU minutes. Run by hand on the extracted netlists of that CI run (commit c82f684),
-the first 60 ns of the preset half at ss took 112 s of CPU, 81 s with KLU, 65 s with KLU and a
-0.2 ns maximum step, and 65 s with KLU and 0.5 ns. The device evaluation of the PSP model is about
-70 % of the time (perf), and there are 4 to 5 Newton iterations a time point, so only fewer time
-points or a faster matrix solve could help.
+With the time step capped at 0.05 ns and no KLU, CI used 309 CPU minutes. Run by hand on the
+extracted netlists of that CI run (commit c82f684), the first 60 ns of the preset half at ss took
+112 s of CPU, which over the 1,330 ns of both halves at five corners puts the function bench at
+about 210 of them. The same 60 ns took 81 s with KLU, 65 s with KLU and a 0.2 ns maximum step, and
+65 s with KLU and 0.5 ns (eight runs at once). The device evaluation of the PSP model is about 70 %
+of the time (perf), and there are 4 to 5 Newton iterations a time point, so only fewer time points
+or a faster matrix solve could help.
 
 KLU with a maximum step of 0.2 or 0.5 ns stopped the ramp half with "timestep too small" at node
 ``clk`` while the macro's supply was still rising (tt at 4.0 ns with 0.2 ns, sf at 2.5 ns with
@@ -145,15 +146,16 @@ but stopped eight of the ten halves at nodes ``clk`` and ``xclk.mid`` of the clo
 and 0.5 fF and 2 fF on that buffer's nodes did not prevent it. ``method=trap`` stopped the ramp
 half at ff. Input sources with smooth tanh edges, which set no breakpoints, left the iteration
 count as it was (4,064 against 4,207). The access bench stays at a 0.02 ns step, because a 0.05 ns
-cap moved ``access_ns`` by 36 ps at sf and 53 ps at ss. KLU alone cut it from about 200 to 138 s a
-corner with the same figures to the fifth digit, the power bench went from 218 to 119 s with KLU
-and a 0.5 ns maximum step, and the leakage bench from 98 to 40 s with KLU.
+cap moved ``access_ns`` by 36 ps at sf and 53 ps at ss. Through ``signoff sim``, KLU alone took
+the access bench at tt from 200 to 152 s with the same figures to the fifth digit (checked by hand
+at ss, sf and fs), KLU and a 0.5 ns maximum step took the power bench from 218 to 132 s, and KLU
+took the leakage bench from 98 to 40 s.
 
 The sense bench's 150 samples were the next largest part. The column deck now runs with KLU and a
 relative tolerance of 3e-4, which moved the split by at most 0.2 % against 1e-4 at tt and ss (258.44
 against 257.98 mV at tt), and the offset deck's seven transients with a 0.2 ns maximum step, which
 left the offset within 0.003 mV. One sample at tt went from 21.4 to 14.4 s of CPU through
-``signoff sim``.
+``signoff sim``. The next CI run (commit 5277eb7) used 187.3 CPU minutes.
 
 Offset deck with its precharge inverted
 ---------------------------------------

@@ -86,9 +86,10 @@ First review
        199.6 mV and 200.7 mV against 192.9 mV, 3.5 % and 4.0 % above, inside the 10 % the review
        asks. Since the sense bench's read became the first after an idle (V4), it splits less than
        the access bench's read, which follows other accesses: in the CI run of 2026-12-25 on the
-       extracted cells, 220.4 mV against 290.6 mV at ss and 185.5 mV against 254.5 mV at sf (means
-       of 30 samples against the access bench with no mismatch), 24 % and 27 % below. That is
-       outside the 10 % in the conservative direction, and the cause is not found yet.
+       extracted cells (commit 5277eb7), 221.3 mV against 290.6 mV at ss and 186.8 mV against
+       254.5 mV at sf (means of 30 samples against the access bench with no mismatch), 24 % and
+       27 % below. That is outside the 10 % in the conservative direction, and the cause is not
+       found yet.
    * - R8
      - medium
      - A physical checkerboard read in address order passes 240 of 512 bits even if SAE never fires.

@@ -30,7 +30,7 @@ transistor netlists, and the whole macro is simulated in ngspice with the extrac
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of c82f684 with
+Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of 5277eb7 with
 an empty HOME, which ran `signoff run` on both configurations; its `spec/table.md` and
 `values.csv`). The bit cell and the array are the extracted layouts (capacitance only) in every
 bench, and the periphery blocks (row decoder, column mux, write driver, sense amplifier, delay and
@@ -45,7 +45,7 @@ bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of 
 | write_margin | at least 250 mV | 275.0 mV | sf, 1.08 V, -20 C | extracted cell, schematic driver and mux | met |
 | write_margin_crossings (project row) | at least 250 mV | 280.4 mV | ss, 1.08 V, -20 C | as write_margin | met |
 | write_margin_z_q0, q1 (project rows, 50 samples) | sigma/mean at most 0.1694 | 0.0695, 0.0814 | sf, 1.08 V | as write_margin | met |
-| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.1146, 0.0954 | sf, 1.08 V | extracted cells, schematic periphery | met |
+| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.1128, 0.0943 | sf, 1.08 V | extracted cells, schematic periphery | met |
 | access | at most 4 ns | 2.958 ns | ss, 1.08 V, 110 C | extracted array, schematic periphery | met |
 | access_stretch | at most 2.5 ns | 2.958 ns | ss, 1.08 V, 110 C | as access | missed (stretch) |
 | read_high_bitline (project row) | at least 90 % of VDD | 98.8 % | fs, 1.08 V | as access | met |
@@ -53,10 +53,10 @@ bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of 
 | write_high_bitline (project row) | at least 90 % of VDD | 91.8 % | fs, 1.08 V | as access | met |
 | write_path_low (project row) | at least -100 mV | -56.1 mV | sf, 1.08 V | as access | met |
 | standby_leakage | at most 10 nA a bit | 9.267 nA a bit | ff, 1.32 V, 110 C | as access | met |
-| power | at most 0.5 mW | 0.1888 mW | tt, 1.2 V | as access | met |
+| power | at most 0.5 mW | 0.1885 mW | tt, 1.2 V | as access | met |
 | function_typical, function | 0 of 512 bits wrong | 0 at every corner | all five corners | as access | met |
-| write_close_before_data (project row) | at least 0 ns | 0.307 ns | ff, 1.32 V, -20 C | as access | met |
-| read_then_write_no_wordline (project row) | at most 100 mV | 6.2 mV | ff, 1.32 V, -20 C | as access | met |
+| write_close_before_data (project row) | at least 0 ns | 0.306 ns | ff, 1.32 V, -20 C | as access | met |
+| read_then_write_no_wordline (project row) | at most 100 mV | 5.9 mV | ff, 1.32 V, -20 C | as access | met |
 | alpzet_core: read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | extracted cell | met |
 | alpzet_core: array_leakage, array_leakage_budget (project row, at most 5.7) | at most 10 nA a bit | 5.019 nA a bit | ff, 1.32 V, 110 C | extracted array | met |
 | alpzet_core: drc, lvs, pex | zero errors, match | 0 errors, both cells match | | both layouts | passed |
@@ -75,17 +75,17 @@ Figures at each corner from the same CI run (access bench at 1.08 V, function be
 corner's own supply; the sense split is the mean of 30 mismatch samples of the sense bench's first
 read after an idle):
 
-| Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | lowest read bitline (%) | written high bitline (%) | function bits wrong | function halves, wall (min) |
+| Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | lowest read bitline (%) | written high bitline (%) | function bits wrong | function halves ramp, preset, wall (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.374 | 0.392 | 295.7 | 253.1 | 55.7 | 93.0 | 0 | 31.5, 31.6 |
-| ss | 2.958 | 0.511 | 290.6 | 220.4 | 59.3 | 93.2 | 0 | 29.0, 28.5 |
-| ff | 1.879 | 0.304 | 297.2 | 286.3 | 56.8 | 93.1 | 0 | 33.5, 33.2 |
-| sf | 2.423 | 0.358 | 254.5 | 185.5 | 63.2 | 94.1 | 0 | 31.7, 32.0 |
-| fs | 2.362 | 0.440 | 325.9 | 256.6 | 51.6 | 91.8 | 0 | 29.2, 30.3 |
+| tt | 2.374 | 0.392 | 295.7 | 254.3 | 55.7 | 93.0 | 0 | 16.9, 17.0 |
+| ss | 2.958 | 0.511 | 290.6 | 221.3 | 59.3 | 93.2 | 0 | 16.5, 16.8 |
+| ff | 1.879 | 0.304 | 297.2 | 286.3 | 56.8 | 93.1 | 0 | 16.2, 16.8 |
+| sf | 2.423 | 0.358 | 254.5 | 186.8 | 63.2 | 94.1 | 0 | 16.8, 17.7 |
+| fs | 2.362 | 0.440 | 325.9 | 256.5 | 51.6 | 91.8 | 0 | 15.5, 15.6 |
 
 The sense bench's first read after an idle splits 4 to 27 % less than the access bench's read,
 which follows other accesses, so the sense rows are judged on the smaller of the two. The offset
-sigma of the sense amplifier through the column mux was 9.4 to 10.3 mV over the five corners.
+sigma of the sense amplifier through the column mux was 9.5 to 10.4 mV over the five corners.
 
 ## Crossings
 
@@ -136,28 +136,32 @@ marker and relaxed rules.
 
 ## Run times
 
-CI, `.ci/run` on a clean clone of c82f684 with an empty HOME on 2026-12-25, passed (exit 0) with
-SIGNOFF OPEN on both configurations. Its test command (`make test`: generator check, 155 Python
-tests, `make rules` and both `signoff run` at the same time) took 2,620 s, 43.7 min, on 8 cores. For
-its first 20 minutes the four access runs of `make crossings` (one thread each) ran beside it. The
-shell's `times` gave 309.3 min of user and 0.8 min of system CPU for everything the test command
-ran. That is over the 200 CPU-min that CI must stay under, so on a machine with 2 cores the same
-CI would take about 155 min, past its 120 min. The function bench takes most of it.
+CI, `.ci/run` on a clean clone of 5277eb7 with an empty HOME on 2026-12-25, passed (exit 0) with
+SIGNOFF OPEN on both configurations, open only on the rows of signoff/pending. Its test command
+(`make test`: generator check, 155 Python tests, `make rules` and both `signoff run` at the same
+time) took 1,581 s, 26.4 min, on 8 cores, with nothing else running. The shell's `times` gave
+186.4 min of user and 0.9 min of system CPU for everything the test command ran, 187.3 CPU-min
+against the 200 that CI must stay under, which leaves 12.7 CPU-min. On a machine with 2 cores the
+same work takes about 94 min, inside CI's 120.
 
-The function bench runs its two halves side by side, 660 ns and 670 ns of the whole macro (2,567
-devices) with the extracted array. In the CI run each half took 28.5 to 33.5 min of ngspice's
-analysis time, ten halves at once beside the other benches, so that time is wall time on a shared
-machine rather than CPU. The bench's `minutes` is 90. A larger maximum time step or KLU, which cut
-the CPU by up to a third in 30 ns trials, stopped some corners on the extracted array (design
-notes, Function bench stopped on the supply ramp), so the time step is capped at the printing
-step, 0.05 ns. `make slice` ran the first 110 ns of the ramp half at ss on the schematic array:
-274 s at a 0.05 ns cap and 250 s at a 0.1 ns cap of ngspice's analysis time (commit 55858ab,
-with the machine loaded by about 12 runs).
+| Bench | Runs in CI | CPU a run | How the run was timed |
+|---|---|---|---|
+| function | 5 corners, two halves each | 673 to 817 s a half | by hand on the netlists of the CI run of c82f684, eight to ten runs at once |
+| sense | 150 samples | 14.4 s | `signoff sim` at tt, one sample, with its extraction of the cell |
+| access | 5 | 152 s | `signoff sim` at tt |
+| power | 1 | 132 s | `signoff sim` at tt |
+| leakage | 1 | 40 s | `signoff sim` at ff, 1.32 V, 110 C |
+| write | 109 | 1.3 s | by hand, one run at tt |
+| snm | 155, and 5 in the analog configuration | 1.3 s | `signoff sim` at tt |
 
-The sense bench took about 16 s of CPU a sample before the offset search ran every step to its end
-and 20 s after (one sample at tt by hand and through `signoff sim`, loaded machine), against 28 s
-for the first cut's decks. The analog configuration ran in under a minute, with drc 9 s, lvs 3 s
-and pex 3 s.
+The function bench is about two thirds of the whole. Its two halves, 660 ns and 670 ns of the
+whole macro (2,567 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
+with a point of the supply ramp every 0.25 ns (design notes, Function bench over the CPU budget).
+In the CI run each half took 15.5 to 17.7 min of wall time, ten halves at once beside the other
+benches, and the bench's `minutes` is 90. `make slice` ran the first 110 ns of the ramp half at ss
+on the schematic array in 105.8 s of CPU on one thread (commit 5277eb7, machine otherwise idle),
+which projects 10.6 min for the half. The analog configuration ran in under a minute, with drc
+13 s, lvs 4 s and pex 4 s.
 
 ## Design
 
@@ -167,11 +171,11 @@ al. (V_MIN extraction methodology, Layout definition, Table 3). The access devic
 width, so length is the knob that is left, and it is kept at 0.15 um because the kit's sg13_lv nmos
 leaks more as its channel grows (see the design notes). The sense amplifier and the sense-enable
 delay are sized to at least the cell's Z-score of 5.9. The StrongARM input pair sets an offset
-sigma of 9.4 to 10.3 mV over the five corners (30 samples each, measured through the column mux),
+sigma of 9.5 to 10.4 mV over the five corners (30 samples each, measured through the column mux),
 and the delay chain is trimmed by the gate length of each stage. Its first stage cuts the wordline,
 so a read swings its bitline by less than half the supply, and its second opens the read mux and
-fires sense enable, which gives a split of 185 to 286 mV on the first read after an idle. With the
-cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.1146 at sf, a Z of 8.7.
+fires sense enable, which gives a split of 187 to 286 mV on the first read after an idle. With the
+cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.1128 at sf, a Z of 8.9.
 These figures are from the CI run named under Results, with the extracted cells.
 
 | Block | File | Content |
