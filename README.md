@@ -141,8 +141,9 @@ SIGNOFF OPEN on both configurations, open only on the rows of signoff/pending. I
 (`make test`: generator check, 155 Python tests, `make rules` and both `signoff run` at the same
 time) took 1,581 s, 26.4 min, on 8 cores, with nothing else running. The shell's `times` gave
 186.4 min of user and 0.9 min of system CPU for everything the test command ran, 187.3 CPU-min
-against the 200 that CI must stay under, which leaves 12.7 CPU-min. On a machine with 2 cores the
-same work takes about 94 min, inside CI's 120.
+against the 200 that CI must stay under, which leaves 12.7 CPU-min. Spread over 2 cores, the same
+CPU is about 94 min, inside CI's 120 (an estimate, not a run on 2 cores). The CPU of each
+configuration alone was not measured.
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
