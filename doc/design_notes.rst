@@ -155,7 +155,34 @@ The sense bench's 150 samples were the next largest part. The column deck now ru
 relative tolerance of 3e-4, which moved the split by at most 0.2 % against 1e-4 at tt and ss (258.44
 against 257.98 mV at tt), and the offset deck's seven transients with a 0.2 ns maximum step, which
 left the offset within 0.003 mV. One sample at tt went from 21.4 to 14.4 s of CPU through
-``signoff sim``. The next CI run (commit 5277eb7) used 187.3 CPU minutes.
+``signoff sim``. The next CI run (commit 5277eb7) used 187.3 CPU minutes, and the one after the
+change to the sense column deck below (commit f7bab70) 189.3.
+
+Sense bench split below the access bench
+----------------------------------------
+
+In the CI run of 5277eb7 the sense bench's first read after an idle split 24 % less than the access
+bench's read at ss (221.3 against 290.6 mV) and 27 % less at sf (186.8 against 254.5 mV). The idle
+was not the cause: the column deck at ss with no mismatch gave 224.7 mV, and 225.7 mV with the
+wordline drivers' supply started at full level instead of its standby sag. The wordline, the
+isolation of the sense nodes and sense enable followed the clock by the same delays in both benches
+(wordline to isolation 0.218 ns in the column deck and 0.223 ns in the access bench at ss). Two
+differences between the benches were found.
+
+- The column deck drove the precharge, read select, write select and write enable lines into two
+  column muxes and write drivers, where the macro has eight, and its other six sense amplifiers had
+  their inputs at VDD. With the other six bits' column mux, write driver and sense amplifier on
+  those lines, as in the macro, the column deck at ss gave 247.0 mV.
+- The column deck builds its columns from the cell extracted alone, whose shared edge shapes are
+  counted in every cell (3.49 fF of wire a cell, against 684 fF over 256 cells, 2.67 fF a cell, in
+  the extracted array). The access bench at ss with its array made of cells extracted alone gave
+  263.9 mV against 290.6 mV, 9 % less.
+
+The column deck now carries the six bits, which cost it about 10 % more CPU. Through ``signoff sim``
+with 30 mismatch samples, the mean split became 243.7 mV at ss and 212.4 mV at sf, 16 % and 17 %
+below the access bench, and the sense rows' sigma/mean at sf 0.0957 and 0.0808 (0.1128 and 0.0943
+before). The CI run of f7bab70 gave the same figures. The overcount of the cell extracted alone stays, which keeps the sense rows on the
+conservative side, and about 6 % of the gap is not accounted for.
 
 Offset deck with its precharge inverted
 ---------------------------------------

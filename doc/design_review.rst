@@ -85,11 +85,15 @@ First review
        218.4 mV (reading a 1) against 211.1 mV in the macro, 2.3 % and 3.5 % above it; at sf
        199.6 mV and 200.7 mV against 192.9 mV, 3.5 % and 4.0 % above, inside the 10 % the review
        asks. Since the sense bench's read became the first after an idle (V4), it splits less than
-       the access bench's read, which follows other accesses: in the CI run of 2026-12-25 on the
-       extracted cells (commit 5277eb7), 221.3 mV against 290.6 mV at ss and 186.8 mV against
-       254.5 mV at sf (means of 30 samples against the access bench with no mismatch), 24 % and
-       27 % below. That is outside the 10 % in the conservative direction, and the cause is not
-       found yet.
+       the access bench's read, which follows other accesses. With the other six bits' column
+       mux, write driver and sense amplifier now on the control lines of the sense bench (design
+       notes, Sense bench split below the access bench), the CI run of 2026-12-26 on the
+       extracted cells (commit f7bab70) gave 243.7 mV against 290.6 mV at ss and 212.4 mV
+       against 254.5 mV at sf (means of 30 samples against the access bench with no mismatch),
+       16 % and 17 % below, where it was 24 % and 27 % before. That is still outside the 10 %, in
+       the conservative direction. About 9 % of it is the sense bench's columns, built from the
+       cell extracted alone, which counts its shared edge shapes in every cell, and the rest is
+       not accounted for.
    * - R8
      - medium
      - A physical checkerboard read in address order passes 240 of 512 bits even if SAE never fires.

@@ -30,7 +30,7 @@ transistor netlists, and the whole macro is simulated in ngspice with the extrac
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-25 (`.ci/run` on a clean clone of 5277eb7 with
+Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of f7bab70 with
 an empty HOME, which ran `signoff run` on both configurations; its `spec/table.md` and
 `values.csv`). The bit cell and the array are the extracted layouts (capacitance only) in every
 bench, and the periphery blocks (row decoder, column mux, write driver, sense amplifier, delay and
@@ -45,7 +45,7 @@ bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of 
 | write_margin | at least 250 mV | 275.0 mV | sf, 1.08 V, -20 C | extracted cell, schematic driver and mux | met |
 | write_margin_crossings (project row) | at least 250 mV | 280.4 mV | ss, 1.08 V, -20 C | as write_margin | met |
 | write_margin_z_q0, q1 (project rows, 50 samples) | sigma/mean at most 0.1694 | 0.0695, 0.0814 | sf, 1.08 V | as write_margin | met |
-| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.1128, 0.0943 | sf, 1.08 V | extracted cells, schematic periphery | met |
+| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.0957, 0.0808 | sf, 1.08 V | extracted cells, schematic periphery | met |
 | access | at most 4 ns | 2.958 ns | ss, 1.08 V, 110 C | extracted array, schematic periphery | met |
 | access_stretch | at most 2.5 ns | 2.958 ns | ss, 1.08 V, 110 C | as access | missed (stretch) |
 | read_high_bitline (project row) | at least 90 % of VDD | 98.8 % | fs, 1.08 V | as access | met |
@@ -77,14 +77,15 @@ read after an idle):
 
 | Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | lowest read bitline (%) | written high bitline (%) | function bits wrong | function halves ramp, preset, wall (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.374 | 0.392 | 295.7 | 254.3 | 55.7 | 93.0 | 0 | 16.9, 17.0 |
-| ss | 2.958 | 0.511 | 290.6 | 221.3 | 59.3 | 93.2 | 0 | 16.5, 16.8 |
-| ff | 1.879 | 0.304 | 297.2 | 286.3 | 56.8 | 93.1 | 0 | 16.2, 16.8 |
-| sf | 2.423 | 0.358 | 254.5 | 186.8 | 63.2 | 94.1 | 0 | 16.8, 17.7 |
-| fs | 2.362 | 0.440 | 325.9 | 256.5 | 51.6 | 91.8 | 0 | 15.5, 15.6 |
+| tt | 2.374 | 0.392 | 295.7 | 282.8 | 55.7 | 93.0 | 0 | 17.0, 17.5 |
+| ss | 2.958 | 0.511 | 290.6 | 243.7 | 59.3 | 93.2 | 0 | 16.0, 16.3 |
+| ff | 1.879 | 0.304 | 297.2 | 320.1 | 56.8 | 93.1 | 0 | 16.4, 16.8 |
+| sf | 2.423 | 0.358 | 254.5 | 212.4 | 63.2 | 94.1 | 0 | 17.1, 17.1 |
+| fs | 2.362 | 0.440 | 325.9 | 279.7 | 51.6 | 91.8 | 0 | 15.6, 15.9 |
 
-The sense bench's first read after an idle splits 4 to 27 % less than the access bench's read,
-which follows other accesses, so the sense rows are judged on the smaller of the two. The offset
+The sense bench's first read after an idle splits 4 to 17 % less than the access bench's read,
+which follows other accesses, at tt, ss, sf and fs, and 8 % more at ff. The sense rows are judged
+on the sense bench (design notes, Sense bench split below the access bench). The offset
 sigma of the sense amplifier through the column mux was 9.5 to 10.4 mV over the five corners.
 
 ## Crossings
@@ -136,19 +137,19 @@ marker and relaxed rules.
 
 ## Run times
 
-CI, `.ci/run` on a clean clone of 5277eb7 with an empty HOME on 2026-12-25, passed (exit 0) with
+CI, `.ci/run` on a clean clone of f7bab70 with an empty HOME on 2026-12-26, passed (exit 0) with
 SIGNOFF OPEN on both configurations, open only on the rows of signoff/pending. Its test command
 (`make test`: generator check, 155 Python tests, `make rules` and both `signoff run` at the same
-time) took 1,581 s, 26.4 min, on 8 cores, with nothing else running. The shell's `times` gave
-186.4 min of user and 0.9 min of system CPU for everything the test command ran, 187.3 CPU-min
-against the 200 that CI must stay under, which leaves 12.7 CPU-min. Spread over 2 cores, the same
-CPU is about 94 min, inside CI's 120 (an estimate, not a run on 2 cores). The CPU of each
+time) took 1,514 s, 25.2 min, on 8 cores, with nothing else running. The shell's `times` gave
+188.4 min of user and 0.9 min of system CPU for everything the test command ran, 189.3 CPU-min
+against the 200 that CI must stay under, which leaves 10.7 CPU-min. Spread over 2 cores, the same
+CPU is about 95 min, inside CI's 120 (an estimate, not a run on 2 cores). The CPU of each
 configuration alone was not measured.
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
 | function | 5 corners, two halves each | 673 to 817 s a half | by hand on the netlists of the CI run of c82f684, eight to ten runs at once |
-| sense | 150 samples | 14.4 s | `signoff sim` at tt, one sample, with its extraction of the cell |
+| sense | 150 samples | 14.8 s | `signoff sim` at sf, 30 samples side by side on 8 cores, with its extraction of the cell |
 | access | 5 | 152 s | `signoff sim` at tt |
 | power | 1 | 132 s | `signoff sim` at tt |
 | leakage | 1 | 40 s | `signoff sim` at ff, 1.32 V, 110 C |
@@ -158,7 +159,7 @@ configuration alone was not measured.
 The function bench is about two thirds of the whole. Its two halves, 660 ns and 670 ns of the
 whole macro (2,567 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
 with a point of the supply ramp every 0.25 ns (design notes, Function bench over the CPU budget).
-In the CI run each half took 15.5 to 17.7 min of wall time, ten halves at once beside the other
+In the CI run each half took 15.6 to 17.5 min of wall time, ten halves at once beside the other
 benches, and the bench's `minutes` is 90. `make slice` ran the first 110 ns of the ramp half at ss
 on the schematic array in 105.8 s of CPU on one thread (commit 5277eb7, machine otherwise idle),
 which projects 10.6 min for the half. The analog configuration ran in under a minute, with drc
@@ -175,8 +176,8 @@ delay are sized to at least the cell's Z-score of 5.9. The StrongARM input pair 
 sigma of 9.5 to 10.4 mV over the five corners (30 samples each, measured through the column mux),
 and the delay chain is trimmed by the gate length of each stage. Its first stage cuts the wordline,
 so a read swings its bitline by less than half the supply, and its second opens the read mux and
-fires sense enable, which gives a split of 187 to 286 mV on the first read after an idle. With the
-cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.1128 at sf, a Z of 8.9.
+fires sense enable, which gives a split of 212 to 320 mV on the first read after an idle. With the
+cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.0957 at sf, a Z of 10.4.
 These figures are from the CI run named under Results, with the extracted cells.
 
 | Block | File | Content |
