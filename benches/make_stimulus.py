@@ -105,9 +105,9 @@ def sources(cycles, ramp=True):
              f"* {len(cycles)} cycles of {PERIOD_NS:g} ns, first rising edge at {FIRST_EDGE_NS:g} ns,",
              f"* inputs valid from {SETUP_NS:g} ns before each edge to {HOLD_NS:g} ns after it and inverted elsewhere"]
     if ramp:
-        lines += ["* A linear ramp with a point every 0.25 ns. With KLU and a point at its end alone, the ramp",
-                  "* stopped ngspice with a timestep too small at node clk, at tt with a 0.2 ns maximum step",
-                  "* and at sf with 0.5 ns.",
+        lines += [f"* A linear ramp with a point every {RAMP_STEP_NS:g} ns. With KLU and a point at its end alone,",
+                  "* the ramp stopped ngspice with a timestep too small at node clk, at tt with a 0.2 ns maximum",
+                  "* step and at sf with 0.5 ns.",
                   "vsupply vdd 0 " + supply_ramp()]
     else:
         lines.append("vsupply vdd 0 {vdd}")

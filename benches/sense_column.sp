@@ -110,48 +110,21 @@ xsense1 sa1 sab1 sae dout1 vdd 0 alpzet_sense
 xload1 dout1 0 doutload
 
 * the other six bits, which load the control lines and sae as in the macro
-xmux2 obl2 oblb2 obl2b oblb2b pre_b rsel0_b rsel1_b wsel0 wsel1 osa2 osab2 owd2 owdb2 vdd 0 alpzet_colmux
-xwdrv2 d2 wen owd2 owdb2 vdd 0 alpzet_wdrv
-xsense2 osa2 osab2 sae dummy2 vdd 0 alpzet_sense
-cobl2 obl2 0 30f
-coblb2 oblb2 0 30f
-cobl2b obl2b 0 30f
-coblb2b oblb2b 0 30f
-xmux3 obl3 oblb3 obl3b oblb3b pre_b rsel0_b rsel1_b wsel0 wsel1 osa3 osab3 owd3 owdb3 vdd 0 alpzet_colmux
-xwdrv3 d3 wen owd3 owdb3 vdd 0 alpzet_wdrv
-xsense3 osa3 osab3 sae dummy3 vdd 0 alpzet_sense
-cobl3 obl3 0 30f
-coblb3 oblb3 0 30f
-cobl3b obl3b 0 30f
-coblb3b oblb3b 0 30f
-xmux4 obl4 oblb4 obl4b oblb4b pre_b rsel0_b rsel1_b wsel0 wsel1 osa4 osab4 owd4 owdb4 vdd 0 alpzet_colmux
-xwdrv4 d4 wen owd4 owdb4 vdd 0 alpzet_wdrv
-xsense4 osa4 osab4 sae dummy4 vdd 0 alpzet_sense
-cobl4 obl4 0 30f
-coblb4 oblb4 0 30f
-cobl4b obl4b 0 30f
-coblb4b oblb4b 0 30f
-xmux5 obl5 oblb5 obl5b oblb5b pre_b rsel0_b rsel1_b wsel0 wsel1 osa5 osab5 owd5 owdb5 vdd 0 alpzet_colmux
-xwdrv5 d5 wen owd5 owdb5 vdd 0 alpzet_wdrv
-xsense5 osa5 osab5 sae dummy5 vdd 0 alpzet_sense
-cobl5 obl5 0 30f
-coblb5 oblb5 0 30f
-cobl5b obl5b 0 30f
-coblb5b oblb5b 0 30f
-xmux6 obl6 oblb6 obl6b oblb6b pre_b rsel0_b rsel1_b wsel0 wsel1 osa6 osab6 owd6 owdb6 vdd 0 alpzet_colmux
-xwdrv6 d6 wen owd6 owdb6 vdd 0 alpzet_wdrv
-xsense6 osa6 osab6 sae dummy6 vdd 0 alpzet_sense
-cobl6 obl6 0 30f
-coblb6 oblb6 0 30f
-cobl6b obl6b 0 30f
-coblb6b oblb6b 0 30f
-xmux7 obl7 oblb7 obl7b oblb7b pre_b rsel0_b rsel1_b wsel0 wsel1 osa7 osab7 owd7 owdb7 vdd 0 alpzet_colmux
-xwdrv7 d7 wen owd7 owdb7 vdd 0 alpzet_wdrv
-xsense7 osa7 osab7 sae dummy7 vdd 0 alpzet_sense
-cobl7 obl7 0 30f
-coblb7 oblb7 0 30f
-cobl7b obl7b 0 30f
-coblb7b oblb7b 0 30f
+.subckt other_bit pre_b rsel0_b rsel1_b wsel0 wsel1 d wen sae vdd vss
+xmux bl blb bl_other blb_other pre_b rsel0_b rsel1_b wsel0 wsel1 sa sab wd wdb vdd vss alpzet_colmux
+xwdrv d wen wd wdb vdd vss alpzet_wdrv
+xsense sa sab sae dout vdd vss alpzet_sense
+cbl bl vss 30f
+cblb blb vss 30f
+cbl_other bl_other vss 30f
+cblb_other blb_other vss 30f
+.ends
+xbit2 pre_b rsel0_b rsel1_b wsel0 wsel1 d2 wen sae vdd 0 other_bit
+xbit3 pre_b rsel0_b rsel1_b wsel0 wsel1 d3 wen sae vdd 0 other_bit
+xbit4 pre_b rsel0_b rsel1_b wsel0 wsel1 d4 wen sae vdd 0 other_bit
+xbit5 pre_b rsel0_b rsel1_b wsel0 wsel1 d5 wen sae vdd 0 other_bit
+xbit6 pre_b rsel0_b rsel1_b wsel0 wsel1 d6 wen sae vdd 0 other_bit
+xbit7 pre_b rsel0_b rsel1_b wsel0 wsel1 d7 wen sae vdd 0 other_bit
 
 * stored data
 .ic v(q0)=0 v(qb0)={vdd} v(q1)={vdd} v(qb1)=0
@@ -169,11 +142,12 @@ coblb7b oblb7b 0 30f
 .ic v(rq6)=0 v(rqb6)={vdd} v(rq7)=0 v(rqb7)={vdd} v(rq8)=0 v(rqb8)={vdd} v(rq9)=0 v(rqb9)={vdd}
 .ic v(rq10)=0 v(rqb10)={vdd} v(rq11)=0 v(rqb11)={vdd} v(rq12)=0 v(rqb12)={vdd} v(rq13)=0 v(rqb13)={vdd}
 .ic v(rq14)=0 v(rqb14)={vdd} v(rq15)=0 v(rqb15)={vdd}
-.ic v(xsense0.q)=0 v(xsense0.qn)={vdd} v(xsense1.q)=0 v(xsense1.qn)={vdd} v(xsense2.q)=0 v(xsense2.qn)={vdd}
-.ic v(xsense3.q)=0 v(xsense3.qn)={vdd} v(xsense4.q)=0 v(xsense4.qn)={vdd} v(xsense5.q)=0 v(xsense5.qn)={vdd}
-.ic v(xsense6.q)=0 v(xsense6.qn)={vdd} v(xsense7.q)=0 v(xsense7.qn)={vdd}
+.ic v(xsense0.q)=0 v(xsense0.qn)={vdd} v(xsense1.q)=0 v(xsense1.qn)={vdd} v(xbit2.xsense.q)=0 v(xbit2.xsense.qn)={vdd}
+.ic v(xbit3.xsense.q)=0 v(xbit3.xsense.qn)={vdd} v(xbit4.xsense.q)=0 v(xbit4.xsense.qn)={vdd} v(xbit5.xsense.q)=0 v(xbit5.xsense.qn)={vdd}
+.ic v(xbit6.xsense.q)=0 v(xbit6.xsense.qn)={vdd} v(xbit7.xsense.q)=0 v(xbit7.xsense.qn)={vdd}
 .ic v(wd0)={vdd} v(wdb0)={vdd} v(wd1)={vdd} v(wdb1)={vdd}
-.ic v(owd2)={vdd} v(owdb2)={vdd} v(owd3)={vdd} v(owdb3)={vdd} v(owd4)={vdd} v(owdb4)={vdd} v(owd5)={vdd} v(owdb5)={vdd} v(owd6)={vdd} v(owdb6)={vdd} v(owd7)={vdd} v(owdb7)={vdd}
+.ic v(xbit2.wd)={vdd} v(xbit2.wdb)={vdd} v(xbit3.wd)={vdd} v(xbit3.wdb)={vdd} v(xbit4.wd)={vdd} v(xbit4.wdb)={vdd}
+.ic v(xbit5.wd)={vdd} v(xbit5.wdb)={vdd} v(xbit6.wd)={vdd} v(xbit6.wdb)={vdd} v(xbit7.wd)={vdd} v(xbit7.wdb)={vdd}
 
 .csparam half={vdd/2}
 
