@@ -156,7 +156,9 @@ relative tolerance of 3e-4, which moved the split by at most 0.2 % against 1e-4 
 against 257.98 mV at tt), and the offset deck's seven transients with a 0.2 ns maximum step, which
 left the offset within 0.003 mV. One sample at tt went from 21.4 to 14.4 s of CPU through
 ``signoff sim``. The next CI run (commit 5277eb7) used 187.3 CPU minutes, and the one after the
-change to the sense column deck below (commit f7bab70) 189.3.
+change to the sense column deck below (commit f7bab70) 189.3. A third run (commit 92e158a), with
+the same circuits and every figure the same, used 200.1, so the budget of 200 is met only within
+the machine's own spread of about 6 %. The function bench is still about two thirds of it.
 
 Sense bench split below the access bench
 ----------------------------------------

@@ -32,9 +32,9 @@ transistor netlists, and the whole macro is simulated in ngspice with the extrac
 
 Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of f7bab70 with
 an empty HOME, which ran `signoff run` on both configurations; its `spec/table.md` and
-`values.csv`). The bit cell and the array are the extracted layouts (capacitance only) in every
-bench, and the periphery blocks (row decoder, column mux, write driver, sense amplifier, delay and
-control) are their schematics. signoff marks a row "met on the schematic" when any block of its
+`values.csv`; the CI run of 92e158a gave every figure the same). The bit cell and the array are
+the extracted layouts (capacitance only) in every bench, and the periphery blocks (row decoder,
+column mux, write driver, sense amplifier, delay and control) are their schematics. signoff marks a row "met on the schematic" when any block of its
 bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of signoff/pending.
 
 | Row | Limit | Worst figure | Where | Source | Status |
@@ -137,14 +137,22 @@ marker and relaxed rules.
 
 ## Run times
 
-CI, `.ci/run` on a clean clone of f7bab70 with an empty HOME on 2026-12-26, passed (exit 0) with
-SIGNOFF OPEN on both configurations, open only on the rows of signoff/pending. Its test command
-(`make test`: generator check, 155 Python tests, `make rules` and both `signoff run` at the same
-time) took 1,514 s, 25.2 min, on 8 cores, with nothing else running. The shell's `times` gave
-188.4 min of user and 0.9 min of system CPU for everything the test command ran, 189.3 CPU-min
-against the 200 that CI must stay under, which leaves 10.7 CPU-min. Spread over 2 cores, the same
-CPU is about 95 min, inside CI's 120 (an estimate, not a run on 2 cores). The CPU of each
-configuration alone was not measured.
+CI, `.ci/run` on a clean clone with an empty HOME, passed (exit 0) three
+times with SIGNOFF OPEN on both configurations, open only on the rows of signoff/pending. Its test
+command is `make test`: generator check, 155 Python tests, `make rules` and both `signoff run` at
+the same time. The shell's `times` gave the CPU of everything the test command ran. Nothing else ran beside the
+last two; one ngspice run of a test case shared the machine for the first 8 minutes of the first.
+
+| Commit | Date | Wall on 8 cores | CPU (user + system) |
+|---|---|---|---|
+| 5277eb7 | 2026-12-25 | 1,581 s | 187.3 min |
+| f7bab70 | 2026-12-26 | 1,514 s | 189.3 min |
+| 92e158a | 2026-12-26 | 1,615 s | 200.1 min |
+
+CI must stay under 200 CPU-min, and it does not yet do so reliably. The last two runs simulated the
+same circuits and gave the same figures to every digit, so the 5.7 % between them is the machine's
+own spread. Spread over 2 cores, 200 CPU-min is about 100 min, inside CI's 120 (an estimate, not a
+run on 2 cores). The CPU of each configuration alone was not measured.
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
@@ -159,8 +167,8 @@ configuration alone was not measured.
 The function bench is about two thirds of the whole. Its two halves, 660 ns and 670 ns of the
 whole macro (2,567 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
 with a point of the supply ramp every 0.25 ns (design notes, Function bench over the CPU budget).
-In the CI run each half took 15.6 to 17.5 min of wall time, ten halves at once beside the other
-benches, and the bench's `minutes` is 90. `make slice` ran the first 110 ns of the ramp half at ss
+In the CI runs of f7bab70 and 92e158a each half took 15.6 to 18.5 min of wall time, ten halves at
+once beside the other benches, and the bench's `minutes` is 90. `make slice` ran the first 110 ns of the ramp half at ss
 on the schematic array in 105.8 s of CPU on one thread (commit 5277eb7, machine otherwise idle),
 which projects 10.6 min for the half. The analog configuration ran in under a minute, with drc
 13 s, lvs 4 s and pex 4 s.
