@@ -3,7 +3,10 @@ checkerboard preset by .ic, its inverse written over it and read back at 100 MHz
 .include bench_cells.sp
 .include stimulus/function_preset_sources.inc
 .include macro_dut.inc
-.option klu
+* A truncation error tolerance of 10 against the default 7 takes 9 to 13 % fewer iterations with
+* every bit the same. Trapezoidal integration, and a tolerance of 14, stopped halves at ss and sf
+* with a timestep too small at the clock's input buffer.
+.option klu trtol=10
 
 * the leakage bench's standby state: checkerboard in every cell, 0 in every output latch
 .include stimulus/leakage_state.inc

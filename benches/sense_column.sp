@@ -151,11 +151,11 @@ xbit7 pre_b rsel0_b rsel1_b wsel0 wsel1 d7 wen sae vdd 0 other_bit
 
 .csparam half={vdd/2}
 
-* A relative tolerance of 3e-4 keeps the split within 0.2 % of its value at 1e-4, and 0.5 ns and
-* 0.05 ns step caps agree within 0.4 % at tt and ss, while the default 1e-3 moves it by 3 %. The
-* operating point goes straight to gmin stepping, because Newton from zero never converges here and
-* source stepping alone failed on 3 of 30 mismatch samples.
-.option reltol=3e-4 noopiter klu
+* Trapezoidal integration at a relative tolerance of 1e-4 keeps the split within 0.7 % of a run
+* capped at a 5 ps step, for the iterations that gear took at 3e-4 while reading 1 to 3.5 % high.
+* The operating point goes straight to gmin stepping, because Newton from zero never converges here
+* and source stepping alone failed on 3 of 30 mismatch samples.
+.option reltol=1e-4 noopiter klu method=trap
 
 .control
 set num_threads=1
