@@ -99,7 +99,7 @@ at every corner, with 100 ps edges through a two-inverter driver.
 Results
 -------
 
-All figures are from the CI run of 2026-12-26 on commit f7bab70 (``signoff run`` of
+All figures are from the CI run of 2026-12-26 on commit d955501 (``signoff run`` of
 ``signoff/alpzet.toml`` and ``signoff/alpzet_core.toml``). The bit cell and the array are the
 extracted layouts, capacitance only, and the periphery is its schematic.
 
@@ -132,7 +132,7 @@ extracted layouts, capacitance only, and the periphery is its schematic.
      - sf, 1.08 V, -20 C
    * - sense margin sigma/mean, 30 samples
      - 0.1694 at most (Z 5.9)
-     - 0.0957
+     - 0.0977
      - sf, 1.08 V, -20 C
    * - lowest read bitline, share of VDD
      - 50 % at least

@@ -160,6 +160,27 @@ change to the sense column deck below (commit f7bab70) 189.3. A third run (commi
 the same circuits and every figure the same, used 200.1, so the budget of 200 is met only within
 the machine's own spread of about 6 %. The function bench is still about two thirds of it.
 
+Faster integration was then tried on the function bench again, each half run whole by hand on the
+extracted netlists of the CI run of 92e158a, eight to ten runs at once. Trapezoidal integration took
+21 to 25 % fewer iterations and scored every bit at the eight halves it finished, but it stopped the
+preset half at ss at 91 ns with "timestep too small" at node ``xclk.mid``, the inner node of the
+clock's input buffer, while the wordline enable rose 1.3 ns after a clock edge. Each of these still
+left a half at ss or sf stopped the same way: ``xmu`` of 0.45, 0.4 and 0.3, ``abstol`` of 1e-11,
+``rshunt``, ``vntol`` of 1e-5 and 1e-4, 5 fF on every input buffer's output or on its inner node,
+and a buffer with a second stage four times as strong. Fed through 1 kohm instead of the buffer, the
+clock moved the stop to ``xctrl.clk_b``, the next node that is held low while the clock is high. A
+direct current sweep of ``xclk.mid`` through 0 V, where it sits while the clock is high, gave a smooth
+current and slope, so the cause was not found. The same buffer stopped the relative tolerance of 5e-3
+and the ramp without its stepped points, and a truncation error tolerance of 14 stopped both halves
+at sf there too.
+
+A truncation error tolerance of 10, against the default 7, ran all ten halves with every bit right
+in 477,433 iterations against the 522,389 of the CI run of 92e158a (8.6 % fewer, 4 % at tt and 13 %
+at sf), and the function decks now use it. Against that CI run ``wl_to_data_ns`` moved by at most 25
+ps (ss) and ``wlen_after_read_mv`` by at most 1.2 mV. The CI run of d955501 gave the same iteration
+counts, ten halves of 15.1 to 17.6 min of wall time, and 190.3 CPU minutes in all, so the margin
+under 200 is about the machine's spread of 6 %.
+
 Sense bench split below the access bench
 ----------------------------------------
 
@@ -185,6 +206,19 @@ with 30 mismatch samples, the mean split became 243.7 mV at ss and 212.4 mV at s
 below the access bench, and the sense rows' sigma/mean at sf 0.0957 and 0.0808 (0.1128 and 0.0943
 before). The CI run of f7bab70 gave the same figures. The overcount of the cell extracted alone stays, which keeps the sense rows on the
 conservative side, and about 6 % of the gap is not accounted for.
+
+Sense column deck's integration
+-------------------------------
+
+The relative tolerance of 3e-4 had been set against runs at 1e-4, which share its error. Against the
+column deck capped at a 5 ps step, at one mismatch sample each of sf, ss, ff and fs, Gear
+integration read the split 1.2 to 3.5 % high at 3e-4 and 0.6 to 2.1 % high at 1e-4, with sense
+enable 33 and 39 ps late at sf and ss. Trapezoidal integration at 1e-4 was within -0.2 to +0.7 %, in
+3 to 9 % more iterations than Gear at 3e-4, and the column deck now uses it. Its 3.35 ns hold one
+clock edge, and no sample stopped at the clock's buffer. All 150 samples ran through ``signoff sim``
+at the five corners, and three samples at sf took the same CPU with either setting (51.6 and 51.8
+s). In the CI run of d955501 the mean split fell by 1.2 to 1.6 % at every corner (240.7 mV at ss,
+209.6 mV at sf), and the sense rows' sigma/mean at sf became 0.0977 and 0.0816.
 
 Offset deck with its precharge inverted
 ---------------------------------------

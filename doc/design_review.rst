@@ -90,10 +90,12 @@ First review
        notes, Sense bench split below the access bench), the CI run of 2026-12-26 on the
        extracted cells (commit f7bab70) gave 243.7 mV against 290.6 mV at ss and 212.4 mV
        against 254.5 mV at sf (means of 30 samples against the access bench with no mismatch),
-       16 % and 17 % below, where it was 24 % and 27 % before. That is still outside the 10 %, in
-       the conservative direction. About 9 % of it is the sense bench's columns, built from the
-       cell extracted alone, which counts its shared edge shapes in every cell, and the rest is
-       not accounted for.
+       16 % and 17 % below, where it was 24 % and 27 % before. The column deck's integration,
+       which read the split 1.2 to 3.5 % high, was then brought within 0.7 % of a run capped at
+       a 5 ps step, and the CI run of d955501 gave 240.7 mV and 209.6 mV, 17 % and 18 % below.
+       That is still outside the 10 %, in the conservative direction. About 9 % of it is the sense
+       bench's columns, built from the cell extracted alone, which counts its shared edge shapes
+       in every cell, and the rest is not accounted for.
    * - R8
      - medium
      - A physical checkerboard read in address order passes 240 of 512 bits even if SAE never fires.
@@ -248,8 +250,9 @@ Review of the first cut
        checkerboard from the supply ramp and the inverse written over a checkerboard preset by
        ``.ic``, each scoring its own reads. The preset half starts from its ``.ic`` levels with no
        operating point. Both halves and the power bench use KLU and a 0.5 ns maximum step, with a
-       point of the supply ramp every 0.25 ns, and the access, leakage and sense column decks use
-       KLU. The two configurations run at the same time.
+       point of the supply ramp every 0.25 ns, and the halves a truncation error tolerance of 10.
+       The access, leakage and sense column decks use KLU. The two configurations run at the same
+       time.
      - CI time and CPU in the README, Run times.
    * - V7
      - medium

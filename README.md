@@ -30,9 +30,9 @@ transistor netlists, and the whole macro is simulated in ngspice with the extrac
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of f7bab70 with
+Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of d955501 with
 an empty HOME, which ran `signoff run` on both configurations; its `spec/table.md` and
-`values.csv`; the CI run of 92e158a gave every figure the same). The bit cell and the array are
+`values.csv`). The bit cell and the array are
 the extracted layouts (capacitance only) in every bench, and the periphery blocks (row decoder,
 column mux, write driver, sense amplifier, delay and control) are their schematics. signoff marks a row "met on the schematic" when any block of its
 bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of signoff/pending.
@@ -45,7 +45,7 @@ bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of 
 | write_margin | at least 250 mV | 275.0 mV | sf, 1.08 V, -20 C | extracted cell, schematic driver and mux | met |
 | write_margin_crossings (project row) | at least 250 mV | 280.4 mV | ss, 1.08 V, -20 C | as write_margin | met |
 | write_margin_z_q0, q1 (project rows, 50 samples) | sigma/mean at most 0.1694 | 0.0695, 0.0814 | sf, 1.08 V | as write_margin | met |
-| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.0957, 0.0808 | sf, 1.08 V | extracted cells, schematic periphery | met |
+| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.0977, 0.0816 | sf, 1.08 V | extracted cells, schematic periphery | met |
 | access | at most 4 ns | 2.958 ns | ss, 1.08 V, 110 C | extracted array, schematic periphery | met |
 | access_stretch | at most 2.5 ns | 2.958 ns | ss, 1.08 V, 110 C | as access | missed (stretch) |
 | read_high_bitline (project row) | at least 90 % of VDD | 98.8 % | fs, 1.08 V | as access | met |
@@ -55,8 +55,8 @@ bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of 
 | standby_leakage | at most 10 nA a bit | 9.267 nA a bit | ff, 1.32 V, 110 C | as access | met |
 | power | at most 0.5 mW | 0.1885 mW | tt, 1.2 V | as access | met |
 | function_typical, function | 0 of 512 bits wrong | 0 at every corner | all five corners | as access | met |
-| write_close_before_data (project row) | at least 0 ns | 0.306 ns | ff, 1.32 V, -20 C | as access | met |
-| read_then_write_no_wordline (project row) | at most 100 mV | 5.9 mV | ff, 1.32 V, -20 C | as access | met |
+| write_close_before_data (project row) | at least 0 ns | 0.316 ns | ff, 1.32 V, -20 C | as access | met |
+| read_then_write_no_wordline (project row) | at most 100 mV | 5.3 mV | fs, 1.08 V, 110 C | as access | met |
 | alpzet_core: read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | extracted cell | met |
 | alpzet_core: array_leakage, array_leakage_budget (project row, at most 5.7) | at most 10 nA a bit | 5.019 nA a bit | ff, 1.32 V, 110 C | extracted array | met |
 | alpzet_core: drc, lvs, pex | zero errors, match | 0 errors, both cells match | | both layouts | passed |
@@ -77,14 +77,14 @@ read after an idle):
 
 | Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | lowest read bitline (%) | written high bitline (%) | function bits wrong | function halves ramp, preset, wall (min) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.374 | 0.392 | 295.7 | 282.8 | 55.7 | 93.0 | 0 | 17.0, 17.5 |
-| ss | 2.958 | 0.511 | 290.6 | 243.7 | 59.3 | 93.2 | 0 | 16.0, 16.3 |
-| ff | 1.879 | 0.304 | 297.2 | 320.1 | 56.8 | 93.1 | 0 | 16.4, 16.8 |
-| sf | 2.423 | 0.358 | 254.5 | 212.4 | 63.2 | 94.1 | 0 | 17.1, 17.1 |
-| fs | 2.362 | 0.440 | 325.9 | 279.7 | 51.6 | 91.8 | 0 | 15.6, 15.9 |
+| tt | 2.374 | 0.392 | 295.7 | 278.3 | 55.7 | 93.0 | 0 | 17.2, 17.6 |
+| ss | 2.958 | 0.511 | 290.6 | 240.7 | 59.3 | 93.2 | 0 | 15.7, 16.0 |
+| ff | 1.879 | 0.304 | 297.2 | 314.9 | 56.8 | 93.1 | 0 | 15.9, 16.3 |
+| sf | 2.423 | 0.358 | 254.5 | 209.6 | 63.2 | 94.1 | 0 | 16.1, 15.9 |
+| fs | 2.362 | 0.440 | 325.9 | 275.6 | 51.6 | 91.8 | 0 | 15.1, 16.1 |
 
-The sense bench's first read after an idle splits 4 to 17 % less than the access bench's read,
-which follows other accesses, at tt, ss, sf and fs, and 8 % more at ff. The sense rows are judged
+The sense bench's first read after an idle splits 6 to 18 % less than the access bench's read,
+which follows other accesses, at tt, ss, sf and fs, and 6 % more at ff. The sense rows are judged
 on the sense bench (design notes, Sense bench split below the access bench). The offset
 sigma of the sense amplifier through the column mux was 9.5 to 10.4 mV over the five corners.
 
@@ -137,27 +137,30 @@ marker and relaxed rules.
 
 ## Run times
 
-CI, `.ci/run` on a clean clone with an empty HOME, passed (exit 0) three
+CI, `.ci/run` on a clean clone with an empty HOME, passed (exit 0) four
 times with SIGNOFF OPEN on both configurations, open only on the rows of signoff/pending. Its test
 command is `make test`: generator check, 155 Python tests, `make rules` and both `signoff run` at
 the same time. The shell's `times` gave the CPU of everything the test command ran. Nothing else ran beside the
-last two; one ngspice run of a test case shared the machine for the first 8 minutes of the first.
+last three; one ngspice run of a test case shared the machine for the first 8 minutes of the first.
 
 | Commit | Date | Wall on 8 cores | CPU (user + system) |
 |---|---|---|---|
 | 5277eb7 | 2026-12-25 | 1,581 s | 187.3 min |
 | f7bab70 | 2026-12-26 | 1,514 s | 189.3 min |
 | 92e158a | 2026-12-26 | 1,615 s | 200.1 min |
+| d955501 | 2026-12-26 | 1,501 s | 190.3 min |
 
-CI must stay under 200 CPU-min, and it does not yet do so reliably. The last two runs simulated the
-same circuits and gave the same figures to every digit, so the 5.7 % between them is the machine's
-own spread. Spread over 2 cores, 200 CPU-min is about 100 min, inside CI's 120 (an estimate, not a
-run on 2 cores). The CPU of each configuration alone was not measured.
+CI must stay under 200 CPU-min. The runs of f7bab70 and 92e158a simulated the same circuits and
+gave the same figures to every digit, so the 5.7 % between them is the machine's own spread. In
+d955501 the function halves take 8.6 % fewer iterations (design notes, Function bench over the CPU
+budget), and its run used 190.3 CPU-min, so the margin under 200 is about the size of that spread.
+Spread over 2 cores, 200 CPU-min is about 100 min, inside CI's 120 (an estimate, not a run on 2
+cores). The CPU of each configuration alone was not measured.
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
-| function | 5 corners, two halves each | 673 to 817 s a half | by hand on the netlists of the CI run of c82f684, eight to ten runs at once |
-| sense | 150 samples | 14.8 s | `signoff sim` at sf, 30 samples side by side on 8 cores, with its extraction of the cell |
+| function | 5 corners, two halves each | 720 to 813 s a half | by hand on the netlists of the CI run of 92e158a with the decks of d955501, ten runs at once |
+| sense | 150 samples | 17.4 s | `signoff sim` at sf, 3 samples one at a time, machine otherwise idle, with its extraction of the cell |
 | access | 5 | 152 s | `signoff sim` at tt |
 | power | 1 | 132 s | `signoff sim` at tt |
 | leakage | 1 | 40 s | `signoff sim` at ff, 1.32 V, 110 C |
@@ -166,9 +169,9 @@ run on 2 cores). The CPU of each configuration alone was not measured.
 
 The function bench is about two thirds of the whole. Its two halves, 660 ns and 670 ns of the
 whole macro (2,567 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
-with a point of the supply ramp every 0.25 ns (design notes, Function bench over the CPU budget).
-In the CI runs of f7bab70 and 92e158a each half took 15.6 to 18.5 min of wall time, ten halves at
-once beside the other benches, and the bench's `minutes` is 90. `make slice` ran the first 110 ns of the ramp half at ss
+with a point of the supply ramp every 0.25 ns and a truncation error tolerance of 10 (design notes,
+Function bench over the CPU budget). In the CI run of d955501 each half took 15.1 to 17.6 min of
+wall time, ten halves at once beside the other benches, and the bench's `minutes` is 90. `make slice` ran the first 110 ns of the ramp half at ss
 on the schematic array in 105.8 s of CPU on one thread (commit 5277eb7, machine otherwise idle),
 which projects 10.6 min for the half. The analog configuration ran in under a minute, with drc
 13 s, lvs 4 s and pex 4 s.
@@ -184,8 +187,8 @@ delay are sized to at least the cell's Z-score of 5.9. The StrongARM input pair 
 sigma of 9.5 to 10.4 mV over the five corners (30 samples each, measured through the column mux),
 and the delay chain is trimmed by the gate length of each stage. Its first stage cuts the wordline,
 so a read swings its bitline by less than half the supply, and its second opens the read mux and
-fires sense enable, which gives a split of 212 to 320 mV on the first read after an idle. With the
-cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.0957 at sf, a Z of 10.4.
+fires sense enable, which gives a split of 210 to 315 mV on the first read after an idle. With the
+cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.0977 at sf, a Z of 10.2.
 These figures are from the CI run named under Results, with the extracted cells.
 
 | Block | File | Content |
