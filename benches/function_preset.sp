@@ -3,7 +3,7 @@ checkerboard preset by .ic, its inverse written over it and read back at 100 MHz
 .include bench_cells.sp
 .include stimulus/function_preset_sources.inc
 .include macro_dut.inc
-* A truncation error tolerance of 10 against the default 7 takes 9 to 13 % fewer iterations with
+* A truncation error tolerance of 10 against the default 7 takes 4 to 13 % fewer iterations with
 * every bit the same. Trapezoidal integration, and a tolerance of 14, stopped halves at ss and sf
 * with a timestep too small at the clock's input buffer.
 .option klu trtol=10

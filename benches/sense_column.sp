@@ -152,7 +152,7 @@ xbit7 pre_b rsel0_b rsel1_b wsel0 wsel1 d7 wen sae vdd 0 other_bit
 .csparam half={vdd/2}
 
 * Trapezoidal integration at a relative tolerance of 1e-4 keeps the split within 0.7 % of a run
-* capped at a 5 ps step, for the iterations that gear took at 3e-4 while reading 1 to 3.5 % high.
+* capped at a 5 ps step, at about the CPU of gear at 3e-4, which read it 1.2 to 3.5 % high.
 * The operating point goes straight to gmin stepping, because Newton from zero never converges here
 * and source stepping alone failed on 3 of 30 mismatch samples.
 .option reltol=1e-4 noopiter klu method=trap

@@ -176,9 +176,9 @@ at sf there too.
 
 A truncation error tolerance of 10, against the default 7, ran all ten halves with every bit right
 in 477,433 iterations against the 522,389 of the CI run of 92e158a (8.6 % fewer, 4 % at tt and 13 %
-at sf), and the function decks now use it. Against that CI run ``wl_to_data_ns`` moved by at most 25
-ps (ss) and ``wlen_after_read_mv`` by at most 1.2 mV. The CI run of d955501 gave the same iteration
-counts, ten halves of 15.1 to 17.6 min of wall time, and 190.3 CPU minutes in all, so the margin
+at sf), and the function decks now use it. Against that CI run ``wl_to_data_ns`` moved by at most
+25 ps (ss) and ``wlen_after_read_mv`` by at most 1.2 mV. The CI run of d955501 gave the same
+iteration counts, ten halves of 15.1 to 17.6 min of wall time, and 190.3 CPU minutes in all, so the margin
 under 200 is about the machine's spread of 6 %.
 
 Sense bench split below the access bench

@@ -159,7 +159,7 @@ cores). The CPU of each configuration alone was not measured.
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
-| function | 5 corners, two halves each | 720 to 813 s a half | by hand on the netlists of the CI run of 92e158a with the decks of d955501, ten runs at once |
+| function | 5 corners, two halves each | 720 to 813 s a half | by hand on the netlists of the CI run of 92e158a with the decks of d955501, six to ten runs at once |
 | sense | 150 samples | 17.4 s | `signoff sim` at sf, 3 samples one at a time, machine otherwise idle, with its extraction of the cell |
 | access | 5 | 152 s | `signoff sim` at tt |
 | power | 1 | 132 s | `signoff sim` at tt |
