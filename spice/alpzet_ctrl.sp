@@ -85,6 +85,33 @@ xrs0 we_lb a0_b rs0 vdd vss ctrl_and2
 xrs0d rs0 isolate_b rsel0_b vdd vss ctrl_nand2 wn=0.60u wp=1.20u ; 16 read-mux gates, off ahead of sae
 xrs1 we_lb a0 rs1 vdd vss ctrl_and2
 xrs1d rs1 isolate_b rsel1_b vdd vss ctrl_nand2 wn=0.60u wp=1.20u
+
+* estimated wire
+* The periphery is not drawn, so each line that leaves the block carries the wire it would have
+* under the drawn array (58.6 x 21.6 um): 0.39 fF/um on Metal3 across the eight bit slices and
+* 0.24 fF/um on Metal2 along the row decoder, the extracted figures of the array's wordlines and
+* bitlines. The control block and the delay chain sit in the corner beside bit 0 and row 0.
+cwpre_b pre_b vss 22.9f       ; 58.6 um across the slices
+cwrsel0_b rsel0_b vss 22.9f   ; 58.6 um across the slices
+cwrsel1_b rsel1_b vss 22.9f   ; 58.6 um across the slices
+cwwsel0 wsel0 vss 22.9f       ; 58.6 um across the slices
+cwwsel1 wsel1 vss 22.9f       ; 58.6 um across the slices
+cwwen wen vss 22.9f           ; 58.6 um across the slices
+cwd0 d0 vss 1.4f              ; 3.7 um to the middle of slice 0
+cwd1 d1 vss 4.3f              ; 11 um to the middle of slice 1
+cwd2 d2 vss 7.1f              ; 18.3 um to the middle of slice 2
+cwd3 d3 vss 10.0f             ; 25.6 um to the middle of slice 3
+cwd4 d4 vss 12.9f             ; 33 um to the middle of slice 4
+cwd5 d5 vss 15.7f             ; 40.3 um to the middle of slice 5
+cwd6 d6 vss 18.6f             ; 47.6 um to the middle of slice 6
+cwd7 d7 vss 21.4f             ; 54.9 um to the middle of slice 7
+cwa1 a1 vss 5.2f              ; 21.6 um along the decoder
+cwa2 a2 vss 5.2f              ; 21.6 um along the decoder
+cwa3 a3 vss 5.2f              ; 21.6 um along the decoder
+cwa4 a4 vss 5.2f              ; 21.6 um along the decoder
+cwwlen wlen vss 5.2f          ; 21.6 um along the decoder
+cwheader_b header_b vss 5.2f  ; 21.6 um along the decoder
+cwrdstart rdstart vss 2.4f    ; 10 um to the delay chain
 .ends
 
 .subckt ctrl_inv a y vdd vss wn=0.30u wp=0.60u nlength=0.13u plength=0.13u

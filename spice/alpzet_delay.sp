@@ -33,4 +33,9 @@ xc1n cut n1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 * buffer for eight sense amplifiers
 xbp sae sae_b vdd vdd sg13_lv_pmos w=2.40u l=0.13u ng=1
 xbn sae sae_b vss vss sg13_lv_nmos w=1.20u l=0.13u ng=1
+
+* estimated wire
+cwsae sae vss 22.9f           ; 58.6 um across the slices
+cwisolate_b isolate_b vss 2.4f   ; 10 um to the read-select gates
+cwcut cut vss 2.4f            ; 10 um to the control block
 .ends

@@ -83,4 +83,16 @@ xrow12 pa0_b pb3_b wlen_p vwl wl12 vdd vss alpzet_rowdec_row
 xrow13 pa1_b pb3_b wlen_p vwl wl13 vdd vss alpzet_rowdec_row
 xrow14 pa2_b pb3_b wlen_p vwl wl14 vdd vss alpzet_rowdec_row
 xrow15 pa3_b pb3_b wlen_p vwl wl15 vdd vss alpzet_rowdec_row
+
+* estimated wire
+cwwlen_p wlen_p vss 5.2f      ; 21.6 um along the decoder
+cwvwl vwl vss 5.2f            ; 21.6 um along the decoder
+cwpa0_b pa0_b vss 5.2f        ; 21.6 um along the decoder
+cwpa1_b pa1_b vss 5.2f        ; 21.6 um along the decoder
+cwpa2_b pa2_b vss 5.2f        ; 21.6 um along the decoder
+cwpa3_b pa3_b vss 5.2f        ; 21.6 um along the decoder
+cwpb0_b pb0_b vss 5.2f        ; 21.6 um along the decoder
+cwpb1_b pb1_b vss 5.2f        ; 21.6 um along the decoder
+cwpb2_b pb2_b vss 5.2f        ; 21.6 um along the decoder
+cwpb3_b pb3_b vss 5.2f        ; 21.6 um along the decoder
 .ends

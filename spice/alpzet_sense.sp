@@ -46,4 +46,7 @@ xo4 dout qn m3 vdd sg13_lv_pmos w=4u l=0.18u ng=1     ; off in standby while dou
 * It matches the driver gates on rst. Without it the offset moves by 6 mV.
 xd1 vss set vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xd2 vdd set vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
+
+* estimated wire
+cwdout dout vss 2.4f          ; 10 um to the macro's edge below the slice
 .ends
