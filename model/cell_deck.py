@@ -1,0 +1,119 @@
+import re
+import resource
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from model.cell import TERMS, ModelError
+from model.devices import alter_path
+from model.raw import RawFileError, read_raw
+from model.snm import largest_square
+
+SUPPLIES = (0.9, 1.08, 1.32)
+SWEEP_STEP = 2e-3
+INSTANCES = ("xforced_q", "xforced_qb")
+VECTORS = ("v(force)", "v(qb_read)", "v(q_read)")
+CORNER_LIB = re.compile(r"^\s*\.lib\s+\"?([^\s\"]+)\"?\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+ERROR_LINE = re.compile(r"^\s*(error|warning from checkvalid)\b.*$", re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def tag(supply):
+    return f"{supply:.2f}".replace(".", "v")
+
+
+def case_name(supply, role=None, term=None):
+    return f"s{tag(supply)}" + (f"_{role}_{term}" if role else "")
+
+
+def kit_models(header_text):
+    """Folder of the kit's model files, from the header's MOS corner library."""
+    for path, section in CORNER_LIB.findall(header_text):
+        if Path(path).name.lower() != "cornermoslv.lib":
+            continue
+        if "mismatch" in section.lower() or "stat" in section.lower():
+            raise ModelError(f"the header loads {section}, but the model steps nominal devices")
+        return Path(path).parent
+    raise ModelError("the header loads no cornerMOSlv.lib section")
+
+
+def deck(header, netlist, roles, steps, supplies=SUPPLIES):
+    lines = [
+        "model bench: cell butterflies at each supply, every device term stepped by one sigma",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* read condition; one cell has q forced and the other qb, both from vforce",
+        "vdd vdd 0 1.08",
+        "vwl wl 0 1.08",
+        "vbl bl 0 1.08",
+        "vblb blb 0 1.08",
+        "vforce force 0 0",
+        "xforced_q bl blb wl force qb_read vdd 0 alpzet_bitcell",
+        "xforced_qb bl blb wl q_read force vdd 0 alpzet_bitcell",
+        "",
+        ".control",
+        "set num_threads=1",
+    ]
+
+    def sweep(supply, name):
+        # a failed sweep must leave no plot behind, or write would save the one before it
+        return ["destroy all", f"dc vforce 0 {supply} {SWEEP_STEP}", f"write {name}.raw {' '.join(VECTORS)}"]
+
+    def set_term(role, term, value):
+        return [f"alter {alter_path(instance, roles[role], term)}={value:.9g}" for instance in INSTANCES]
+
+    for supply in supplies:
+        lines += [f"alter {source} dc={supply}" for source in ("vdd", "vwl", "vbl", "vblb")]
+        lines += sweep(supply, case_name(supply))
+        for role in roles:
+            for term in TERMS:
+                nominal, stepped = steps[role][term]
+                lines += set_term(role, term, stepped)
+                lines += sweep(supply, case_name(supply, role, term))
+                lines += set_term(role, term, nominal)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def check_log(text, path):
+    found = [match.group(0).strip() for match in ERROR_LINE.finditer(text)]
+    if found:
+        more = f" and {len(found) - 1} more" if len(found) > 1 else ""
+        raise SimulationError(f"{path}: {found[0]}{more}")
+
+
+def cpu_seconds():
+    """CPU of this process and of the children it has waited for, user and system."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def simulate(folder, text, name="model_cell"):
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
+                              stdin=subprocess.DEVNULL)
+    if done.returncode:
+        raise SimulationError(f"ngspice stopped with {done.returncode}, see {log}")
+    # ngspice exits 0 after a failed alter or write, so its log is read as well
+    check_log(log.read_text(errors="replace"), log)
+
+
+def lobes(folder, name):
+    """Largest square of each lobe, (q0, q1) in volts, from one case's raw file."""
+    path = Path(folder) / f"{name}.raw"
+    vectors = read_raw(path)
+    missing = [key for key in VECTORS if key not in vectors]
+    if missing:
+        raise RawFileError(f"{path}: no vector {', '.join(missing)}")
+    force = vectors["v(force)"]
+    return np.array(largest_square(force, vectors["v(qb_read)"], force, vectors["v(q_read)"]))
