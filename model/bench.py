@@ -46,9 +46,9 @@ def cell_half(folder, header, netlist):
         for supply in SUPPLIES
     }
 
-    # Lacord et al. (V_MIN extraction methodology, Eq. 8) hold sigma_SNM at a fixed ratio to sigma_VT.
-    # Here sigma is simulated at each supply and fitted like SNM; vmin_fixed_sigma_v keeps Eq. 8's
-    # supply-independent sigma, taken at 1.08 V.
+    # Lacord et al. (V_MIN extraction methodology, Eq. 8) hold sigma_SNM at a fixed ratio to sigma_VT,
+    # so sigma does not follow the supply there. Here sigma is simulated at each supply and fitted
+    # against it like SNM, and Eq. 8 is solved with that line.
     z_target = float(z_for_bits(BITS))
     figures = {}
     for index, lobe in enumerate(LOBES):
@@ -57,7 +57,6 @@ def cell_half(folder, header, netlist):
         predicted = alpha * CHECK_SUPPLY + beta
         figures[lobe] = {
             "line": (alpha, beta, sigma_slope, sigma_intercept),
-            "fixed": (alpha, beta, 0.0, sigma[CHECK_SUPPLY][index]),
             "alpha": alpha,
             "beta": beta,
             "predicted": predicted,
@@ -104,7 +103,6 @@ def cell_half(folder, header, netlist):
     report("sigma_ratio_pd", figures[read]["ratio"])
     report("sigma_vt_pd_mv", 1e3 * steps[PULL_DOWN[read]]["delvto"][1], 3)
     report("vmin_v", cell.cell_vmin([figures[lobe]["line"] for lobe in LOBES], z_target))
-    report("vmin_fixed_sigma_v", cell.cell_vmin([figures[lobe]["fixed"] for lobe in LOBES], z_target))
     report("cell_cpu_s", cell_deck.cpu_seconds() - start, 2)
     return [figures[lobe]["z"] for lobe in LOBES]
 

@@ -94,6 +94,8 @@ def vmin(alpha, beta, sigma_slope, sigma_intercept, z):
             " so Z never crosses it from below"
         )
     supply = (z * sigma_intercept - beta) / rise
+    if supply <= 0:
+        raise ModelError(f"the fit puts VMIN at {supply:.3f} V, so Z stays above {z:.3g} at every positive supply")
     if sigma_slope * supply + sigma_intercept <= 0:
         raise ModelError(f"sigma extrapolates to zero or less at {supply:.3f} V")
     return supply

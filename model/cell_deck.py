@@ -47,7 +47,7 @@ def deck(header, netlist, roles, steps, supplies=SUPPLIES):
         f'.include "{header}"',
         f'.include "{netlist}"',
         "",
-        "* read condition; one cell has q forced and the other qb, both from vforce",
+        "* read condition, with q forced in one cell and qb in the other by the same source",
         "vdd vdd 0 1.08",
         "vwl wl 0 1.08",
         "vbl bl 0 1.08",

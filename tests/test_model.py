@@ -68,6 +68,8 @@ def test_vmin_without_a_crossing_fails():
         cell.vmin(0.05, -0.05, 0.01, 0.02, Z)
     with pytest.raises(cell.ModelError, match="finite"):
         cell.vmin(np.nan, -0.05, 0.0, 0.02, Z)
+    with pytest.raises(cell.ModelError, match="VMIN at -0.351 V"):
+        cell.vmin(0.25, 0.2, 0.0, 0.02, Z)
 
 
 def test_anti_correlated_lobes_fail_twice():
