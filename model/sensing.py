@@ -291,7 +291,7 @@ def column_deck(header, netlist, netlist_text, kit):
                     f"echo \"{name}_step_mv = $&{name}_step_mv\"",
                     f"set {name}_step = \"$&{name}_step\""]
 
-    # one read for each pair, both bits at once; the high side is stepped the other way
+    # one read for each pair, both bits at once
     for pair in COLUMN_PAIRS:
         setting, resetting = [], []
         for data in READS:
@@ -387,7 +387,7 @@ def amplifier_groups(netlist_text):
     if len(pair_gated) != 2:
         raise SensingError(f"alpzet_sense: {len(pair_gated)} devices gated by {' and '.join(inputs)}, expected two")
 
-    # the nodes that carry the decision: the pair's channel nets and the nets one channel further on
+    # decision nodes, the pair's channel nets and those one channel further on
     start = set().union(*(device.channel for device in pair_gated)) - set(ports)
     nodes = set(start)
     for device in devices:
@@ -449,7 +449,7 @@ def offset_deck(header, netlist, netlist_text, kit):
                "let top = 2 * half", f"let probe_level = {PROBE_LEVEL} * top", "let top_mv = 1000 * top",
                "echo \"top_mv = $&top_mv\""]
 
-    # a small known input sets the probe time, where the latch's response is still linear
+    # a small known input sets the probe time, while the latch's response is still linear
     control += levels("top", f"top - {INPUT_STEP}")
     control += [" ".join(tran), *measure("input"),
                 "let probe_at = -1", "meas tran probe_at when latch=$&probe_level rise=1",
@@ -506,7 +506,7 @@ def offset_terms(text, where="offset log"):
         raise SensingError(f"{where}: {error}") from None
     input_case, nominal = found["input"], found["nominal"]
 
-    # equivalent input of a case: the input at which its latch response would be zero
+    # equivalent input of each case
     rise = input_case["seen_mv"] - nominal["seen_mv"]
     if abs(rise) < 0.5 * INPUT_STEP * 1e3:
         raise SensingError(f"{where}: the input step reached the sense nodes as {rise:.4f} mV,"
@@ -699,7 +699,7 @@ def main(arguments):
             figures = trim_check(folder, header, netlist, arguments[1], term, sigmas)
         else:
             figures = sensing_terms(folder, header, netlist)
-    except SensingError as error:
+    except (SensingError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

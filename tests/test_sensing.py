@@ -8,7 +8,7 @@ from model.budget import p_fail
 from model.devices import Device
 from model.sensing import (
     SensingError, amplifier_groups, column_deck, column_terms, kit_coefficients, noise_deck, noise_terms, offset_deck,
-    offset_terms, one_sigma, quadrature, sensing_z, simulate,
+    offset_terms, one_sigma, quadrature, sensing_terms, sensing_z, simulate,
 )
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -248,7 +248,6 @@ def test_noise_deck_band(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path, header):
-    from model.sensing import sensing_terms
     with pytest.raises(SensingError, match="cannot read"):
         sensing_terms(tmp_path, header, tmp_path / "absent.spice")
 
