@@ -21,6 +21,7 @@ else
   echo "write_path_low_mv = $&write_path_low_mv"
   echo "vwl_low_mv = $&vwl_low_mv"
   echo "wl_peak_mv = $&wl_peak_mv"
+  echo "precharge_to_wordline_ns = $&precharge_to_wordline_ns"
   if rails = 0
     echo "access_ns = $&access_ns"
   else

@@ -131,6 +131,9 @@ def transient(cycles, step_ns=0.05, preset=False, max_step_ns=None):
     return line + (" uic" if preset else "")
 
 
+# |Vtp| of the sg13_lv precharge pmos is 0.307 V at ff and 110 C, its lowest in the supply and temperature range
+PRECHARGE_VTP_V = 0.3
+
 # function and power runs, where levels are scored and charge is integrated
 MAX_STEP_NS = 0.5
 
@@ -252,7 +255,7 @@ def pair(word, bit, data):
 
 def access_saves(cycles):
     nodes = ["vdd", "clk"] + [f"dout{bit}" for bit in range(8)]
-    nodes += [f"xdut.{name}" for name in ("sae", "sa0", "sab0", "xrowdec.vwl")]
+    nodes += [f"xdut.{name}" for name in ("sae", "sa0", "sab0", "xrowdec.vwl", "pre_b")]
     nodes += [f"xdut.wl{row}" for row in sorted({word >> 1 for _, word, _, _ in cycles})]
     nodes += [f"xdut.{side}{column}" for column in range(16) for side in ("bl", "blb")]
     nodes += [f"xdut.{side}{bit}" for bit in range(8) for side in ("wd", "wdb")]
@@ -293,6 +296,9 @@ def access_run(cycles):
     # the high bitline while the row is open; the low one from the edge until CLK falls for a read,
     # since precharge then couples it down briefly, and over the whole cycle for a write
     measures.lines += [f"let {name} = supply" for name in ("read_high", "read_low", "write_high", "write_low")]
+    # precharge is off once pre_b is within PRECHARGE_VTP_V of the supply, which is under the |Vtp| of
+    # the precharge devices at every corner
+    measures.lines += ["let precharge_to_wordline_ns = 1e9", f"let pre_off_level = supply - {PRECHARGE_VTP_V:g}"]
     for cycle, (we, word, data, _) in enumerate(cycles):
         kind = "write" if we else "read"
         start = edge_ns(cycle)
@@ -300,6 +306,9 @@ def access_run(cycles):
         measures.lines.append(f"* {kind} of word {word} in cycle {cycle}")
         measures.add(f"wl_on{cycle}", f"when {wordline}=$&low_level rise=1 from={start:g}n")
         measures.add(f"wl_off{cycle}", f"when {wordline}=$&low_level fall=1 from={start:g}n")
+        measures.add(f"pre_off{cycle}", f"when v(xdut.pre_b)=$&pre_off_level rise=1 from={start:g}n")
+        measures.lines.append(f"let gap = (wl_on{cycle} - pre_off{cycle}) * 1e9")
+        measures.worst("precharge_to_wordline_ns", "gap", "lt")
         for bit in range(8):
             low, high = pair(word, bit, data)
             measures.add(f"high{cycle}_b{bit}", f"min v({high}) from=$&wl_on{cycle} to=$&wl_off{cycle}")
@@ -322,7 +331,8 @@ def access_run(cycles):
         measures.add(f"wl{row}_peak", f"max v(xdut.wl{row}) from={RAMP_NS:g}n to={stop:g}n")
         measures.worst("wl_peak", f"wl{row}_peak", "gt")
 
-    lines = [HEADER.rstrip(), *access_saves(cycles), transient(cycles, 0.02), *measures.lines,
+    # a 0.03 ns maximum step read access 14 ps long at ss against 0.02 ns, in 73 % of the CPU
+    lines = [HEADER.rstrip(), *access_saves(cycles), transient(cycles, 0.02, max_step_ns=0.03), *measures.lines,
              "let read_high_bitline_pct = read_high / supply * 100",
              "let read_low_bitline_pct = read_low / supply * 100",
              "let write_high_bitline_pct = write_high / supply * 100",
@@ -361,7 +371,8 @@ def leakage_state():
 
 def leakage_run():
     """Mean supply current over 10 ns after settling, then a check that every cell and output held."""
-    lines = [HEADER.rstrip(), "tran 0.1n 30n",
+    # a 1 ns maximum step gives the same figure as the printing step's 0.1 ns, in 83 % of the CPU
+    lines = [HEADER.rstrip(), "tran 0.1n 30n 0 1n",
              "meas tran supply find v(vdd) at=29n",
              "meas tran current avg i(vsupply) from=20n to=30n",
              "let leakage_na_per_bit = -current / 256 * 1e9",

@@ -52,10 +52,16 @@ xdelay rdstart sae isolate_b cut vdd 0 alpzet_delay
 xsa sa sab sae dout vdd 0 alpzet_sense
 xload dout 0 doutload
 
-* the sae gates of the other seven sense amplifiers
-* Sized by the edge: sae rises from 20 to 80 % in 123 ps here and in 122 ps in the column bench
-* with seven real amplifiers (typical corner, no mismatch).
-xcsae sae 0 cap_cmim w=5.7u l=5.7u
+* the sae gates of the other seven sense amplifiers, the other seven read-mux pairs and the wire on
+* rsel0_b, and the gate for rsel1_b on isolate_b
+* Sized by the edges at tt with no mismatch: sae rises from 20 to 80 % in 171 ps here and 172 ps in
+* the column bench, and rsel0_b in 168 ps in both, starting 138 and 139 ps after sae. The weak
+* isolating gate makes the last of these depend on a few femtofarads, so isolate_b carries a trim
+* capacitor that stands for the difference between the two benches' control paths.
+xcsae sae 0 cap_cmim w=5.8u l=5.8u
+xcrsel rsel0_b 0 cap_cmim w=4.6u l=4.6u
+xrsel1 0 isolate_b rsel1_b vdd 0 ctrl_nand2 wn=0.60u wp=1.20u
+xciso isolate_b 0 cap_cmim w=1.1u l=1.1u
 
 * cells alternate, so their leakage on the pair is balanced
 .ic v(qb0)={vdd} v(q0)=0 v(q1)={vdd} v(qb1)=0 v(qb2)={vdd} v(q2)=0 v(q3)={vdd} v(qb3)=0

@@ -130,6 +130,8 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    for name, value in sensing.items():
+        print(f"{name} = {value:.6g}")
     print(f"p_fail_cell = {p_cell:.4e}")
     print(f"p_fail_sensing = {p_sensing:.4e}")
     print(f"p_fail = {p_fail:.4e}")

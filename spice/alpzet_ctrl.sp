@@ -10,10 +10,10 @@ xclk1 clk_b clk_i vdd vss ctrl_inv wn=0.60u wp=1.20u plength=0.15u
 * after a read the cut wlen is already low and would let the next address in under an open row.
 * The enable's fall is stretched by four slow stages so that the wordline is down before new data
 * reaches a write driver.
-xhold0 wlon hold1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u ; minimum width and long channels: slow and small
-xhold1 hold1 hold2 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
-xhold2 hold2 hold3 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
-xhold3 hold3 wlon_late vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold0 wlon hold1 vdd vss ctrl_slow_inv
+xhold1 hold1 hold2 vdd vss ctrl_slow_inv
+xhold2 hold2 hold3 vdd vss ctrl_slow_inv
+xhold3 hold3 wlon_late vdd vss ctrl_slow_inv
 xhold4 wlon wlon_late row_idle vdd vss ctrl_nor2 ; rises only when wlon and its delayed copy are both low
 xopen clk_b wen_b row_idle open_b vdd vss ctrl_nand3
 xopen1 open_b open vdd vss ctrl_inv wn=1.00u wp=2.00u          ; 15 latches
@@ -36,23 +36,25 @@ xld6 din6 open open_b d6 vdd vss ctrl_latch
 xld7 din7 open open_b d7 vdd vss ctrl_latch
 
 * access starts on clk with ce
-xact0 clk_i ce_l act_b vdd vss ctrl_nand2
-xact1 act_b act vdd vss ctrl_inv wn=0.30u wp=0.60u
+xact0 clk_i ce_l act_b vdd vss ctrl_nand2 wn=1.20u wp=0.60u  ; n stack off in standby
+xact1 act_b act vdd vss ctrl_inv wn=0.60u wp=1.50u plength=0.15u ; 9 um of gates; off in standby
 
 * precharge ends with the access and starts only once wlon and wen have fallen
-xpre0 act wlon wen pre_n vdd vss ctrl_nor3
+xpre0 act wlon wen pre_n vdd vss ctrl_nor3 wn=0.50u wp=1.50u
 xpre1 pre_n pre_x vdd vss ctrl_inv wn=0.30u wp=0.60u
+xpre1e pre_n pre_e vdd vss ctrl_inv wn=0.60u wp=1.20u plength=0.15u ; own copy for the wordline and write enables
 xpre2 pre_x pre_y vdd vss ctrl_inv wn=0.80u wp=1.60u
 xpre3 pre_y pre_b vdd vss ctrl_inv wn=2.00u wp=4.00u plength=0.18u ; 72 precharge, equaliser and sense-node gates, long p for standby
 
-* non-overlap, taken from the loaded pre_b node itself
-xnov0 pre_b nov_b vdd vss ctrl_inv wn=0.15u wp=0.30u
-xnov1 nov_b nov vdd vss ctrl_inv wn=0.15u wp=0.30u
-xwlon0 act nov wlon_b vdd vss ctrl_nand2
+* wordline on
+* Taken from the precharge chain's second stage rather than the loaded pre_b, so the wordline no
+* longer waits for the whole release. The wordline path behind it is five stages longer than the
+* two left to pre_b, which rises past VDD - |Vtp| about 0.3 ns before the wordline at ss.
+xwlon0 act pre_e wlon_b vdd vss ctrl_nand2 wn=1.20u wp=1.20u
 xwlon1 wlon_b wlon vdd vss ctrl_inv wn=0.30u wp=0.60u
 
 * wordline enable, cut by the delay chain in a read
-xwlen0 wlon_b cut wlen vdd vss ctrl_nor2 wn=1.20u wp=2.40u
+xwlen0 wlon_b cut wlen vdd vss ctrl_nor2 wn=2.40u wp=2.40u ; wide n for the read cut, on in standby
 
 * wordline driver supply
 * The header turns on with the latched ce, which follows CE through the open latches during the
@@ -66,8 +68,8 @@ xhdr2 hdr_p header_b vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.15u ; header g
 xwe_b we_l we_lb vdd vss ctrl_inv wn=0.15u wp=0.30u
 * wen is taken from act and nov rather than from wlon, two gates earlier, so the drivers pull
 * the bitline down before the wordline opens the row.
-xwen0 act nov we_l wen_b vdd vss ctrl_nand3
-xwen1 wen_b wen vdd vss ctrl_inv wn=1.50u wp=3.00u          ; 32 driver gates
+xwen0 act pre_e we_l wen_b vdd vss ctrl_nand3
+xwen1 wen_b wen vdd vss ctrl_inv wn=1.50u wp=4.00u plength=0.18u ; 32 driver gates, off in standby; 3 um at 0.13 leaked 28 nA
 xrds0 wlon we_lb rds_b vdd vss ctrl_nand2
 xrds1 rds_b rdstart vdd vss ctrl_inv wn=0.30u wp=0.60u
 
@@ -119,6 +121,15 @@ xp y a vdd vdd sg13_lv_pmos w={wp} l={plength} ng=1
 xn y a vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 .ends
 
+* slow and small
+* Two short nmos in series in place of one long one, because the kit's sg13_lv nmos leaks more
+* as its channel grows, and an off stack leaks a fraction of a single device.
+.subckt ctrl_slow_inv a y vdd vss
+xp y a vdd vdd sg13_lv_pmos w=0.30u l=0.25u ng=1
+xn1 y a mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+xn2 mid a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+.ends
+
 .subckt ctrl_nand2 a b y vdd vss wn=0.60u wp=0.60u
 xp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 xp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
@@ -147,13 +158,13 @@ xn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 xn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends
 
-.subckt ctrl_nor3 a b c y vdd vss
-xp1 m1 a vdd vdd sg13_lv_pmos w=1.50u l=0.13u ng=1
-xp2 m2 b m1 vdd sg13_lv_pmos w=1.50u l=0.13u ng=1
-xp3 y c m2 vdd sg13_lv_pmos w=1.50u l=0.13u ng=1
-xn1 y a vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xn2 y b vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
-xn3 y c vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
+.subckt ctrl_nor3 a b c y vdd vss wn=0.30u wp=1.50u
+xp1 m1 a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xp2 m2 b m1 vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xp3 y c m2 vdd sg13_lv_pmos w={wp} l=0.13u ng=1
+xn1 y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xn2 y b vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xn3 y c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 .ends
 
 * transparent while en is high
@@ -161,8 +172,8 @@ xn3 y c vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 * input delay
 * the input is delayed by two slow stages so that it reaches the gate after the latch has closed,
 * which keeps the hold time short against the clock buffer and enable gate
-xd1 d d1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
-xd2 d1 d2 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xd1 d d1 vdd vss ctrl_slow_inv
+xd2 d1 d2 vdd vss ctrl_slow_inv
 
 * pass gate and storage
 xtn d2 en n vss sg13_lv_nmos w=0.30u l=0.13u ng=1
@@ -175,6 +186,6 @@ xfn2 n en_b f2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xfn1 f2 nb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 
 * output
-xop q nb vdd vdd sg13_lv_pmos w=0.60u l=0.15u ng=1
+xop q nb vdd vdd sg13_lv_pmos w=0.60u l=0.18u ng=1       ; off in standby while q is low
 xon q nb vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 .ends

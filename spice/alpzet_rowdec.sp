@@ -40,9 +40,9 @@ xps1 ps pa_b vdd vdd sg13_lv_pmos w=0.4u l=0.25u ng=1
 xps2 sel pb_b ps vdd sg13_lv_pmos w=0.4u l=0.25u ng=1
 
 * enable gate
-xng1 row_b wlen_p mg vss sg13_lv_nmos w=1.1u l=0.13u ng=1   ; wlen_p on top, it arrives last
-xng2 mg sel vss vss sg13_lv_nmos w=1.1u l=0.13u ng=1
-xpg1 row_b wlen_p vdd vdd sg13_lv_pmos w=2.2u l=0.13u ng=1   ; the read cut, into 9.2 um of driver gates
+xng1 row_b wlen_p mg vss sg13_lv_nmos w=1.5u l=0.13u ng=1   ; wlen_p on top, it arrives last; stack off in standby
+xng2 mg sel vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xpg1 row_b wlen_p vdd vdd sg13_lv_pmos w=3.3u l=0.13u ng=1   ; the read cut, into 9.2 um of driver gates
 xpg2 row_b sel vdd vdd sg13_lv_pmos w=0.3u l=0.18u ng=1   ; only holds unselected rows high
 
 * wordline driver
@@ -55,7 +55,7 @@ xnd wl row_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xnw1 wlen_b wlen vss vss sg13_lv_nmos w=1.7u l=0.13u ng=1
 xpw1 wlen_b wlen vdd vdd sg13_lv_pmos w=5.0u l=0.13u ng=2
 xnw2 wlen_p wlen_b vss vss sg13_lv_nmos w=6.6u l=0.13u ng=2   ; the read cut, into 16 enable gates
-xpw2 wlen_p wlen_b vdd vdd sg13_lv_pmos w=7.2u l=0.18u ng=4   ; off in standby, long channel for leakage
+xpw2 wlen_p wlen_b vdd vdd sg13_lv_pmos w=10.8u l=0.18u ng=6   ; off in standby, long channel for leakage
 
 * driver supply header
 * The driver pull-ups share vwl behind one header that is off between accesses. Stacked under
