@@ -48,14 +48,16 @@ While CLK is low the macro precharges. Every bitline pair and the sense inputs a
 and equalised, all wordlines are low, the sense amplifiers are reset, and the input latches are
 transparent so that the decoder settles on the next address.
 
-When CLK rises the latches close, precharge ends, and the wordline enable follows after a
-non-overlap delay taken from the loaded precharge line.
+When CLK rises the latches close, precharge ends, and the wordline enable follows from the
+precharge chain's second stage, beside the precharge line's own driver rather than behind it. The
+wordline path is longer than the precharge line's, so the precharge devices are off before the
+wordline rises at every corner.
 
 * Read: the cells of the selected row pull one bitline of each pair down. The PMOS read mux passes
   the selected pair of each bit to its StrongARM sense amplifier. A two-stage delay counted from the
   wordline enable times the read. Its first stage cuts the wordline enable, so the bitlines stop
   discharging before they have swung half the supply. Its second stage opens the read mux, which
-  isolates the sense nodes from the bitlines, and then fires sense enable, so the latch's kickback
+  isolates the sense nodes from the bitlines as sense enable fires, so the latch's kickback
   stays off the bitlines. The output latch holds the result, and DOUT changes only on a read.
 * Write: the write select opens the NMOS write mux of the selected column before the wordline
   rises, onto WD and WDB still precharged to VDD. The write enable then turns on the eight write

@@ -296,42 +296,192 @@ array, under the 90 % of the project row. At 0.60 um it holds 93.1 %, the read b
 point at fs rises from 48.3 % to 50.3 %, and the write margin at sf is unchanged at 275 mV
 (``signoff sim`` of access at fs and write at sf, 2026-12-25).
 
+Wire loads on the periphery
+---------------------------
+
+The periphery was first simulated with no wire, although its lines run under a drawn array 58.6 um
+wide and 21.6 um tall. Every line that leaves its block now carries a capacitor inside the block
+that drives it, so the sense decks, which instantiate the blocks without the top level, see it too.
+Each is its length times the extracted figures of the drawn array, 0.39 fF/um for a Metal3 line
+across the eight bit slices (as the wordlines) and 0.24 fF/um for a Metal2 line along the row
+decoder (as the bitlines), with the length beside the capacitor. The lines across the slices carry
+22.9 fF, each data line the wire to the middle of its slice (1.4 to 21.4 fF), the address, decoder
+enable, header and predecode lines and the decoder's shared supply 5.2 fF, and the lines that stay
+in the corner with the control block and the delay chain (``rdstart``, ``cut``, ``isolate_b``) and
+each DOUT to the macro's edge 2.4 fF. ``isolate_b`` ends at the two read-select gates in the control
+block, so it carries the corner's 10 um and not the width of the slices.
+
+With the loads alone (commit a314dca, ``signoff sim`` with no mismatch, extracted cell and array)
+access at ss, 1.08 V went from 2.958 to 3.153 ns, the lowest read bitline at ss from 59.3 % to
+44.5 % of VDD, under the 50 % of its row, and power at tt from 0.1885 to 0.2198 mW. The sense
+bench's split grew from 244.0 to 272.5 mV at ss and from 212.6 to 243.0 mV at sf (no mismatch, both
+from ``signoff sim``), because the cut now reached the wordline later while sense enable carried
+its own wire. Taken across the slices, 58.6 um of wire on ``isolate_b`` had given 2.935 ns at ss,
+because a late isolation makes the latch faster (below).
+
+Access path after the wire loads
+--------------------------------
+
+Probed at ss, 1.08 V, 110 C with the loads, the read timeline from CLK at half supply was: ``act``
+0.42 ns, ``pre_b`` released 0.92 ns, ``wlon`` 1.38 ns (0.46 ns behind ``pre_b`` through the two
+non-overlap inverters and the ``wlon`` gate), ``wlen`` 1.41 ns, the wordline at half supply
+1.88 ns, SAE 2.37 ns, the latch's ``set`` 2.77 ns and DOUT rising 3.04 ns. The wordline waited
+0.84 ns after ``pre_b`` had passed VDD - 0.3 V. The repairs, each checked with the same probes:
+
+- The wordline and write enables take their non-overlap from a copy of the precharge chain's
+  second stage (``pre_e``) rather than from the loaded ``pre_b`` through two inverters. The wordline
+  path behind it is five stages longer than the two left to ``pre_b``, and the access bench now
+  measures the order in the project row ``precharge_off_before_wordline`` (``pre_b`` through
+  VDD - 0.3 V to the wordline through 10 % of VDD). 0.3 V is under the |Vtp| of the precharge pmos
+  at every corner (0.307 V at ff, 110 C, the lowest, from a single-device sweep at 100 nA W/L).
+- ``act`` drives 9 um of gates and is sized for it (0.6/1.5 um, the pmos at 0.15 um because it is
+  off in standby), with a 1.2 um nmos stack in the gate before it.
+- The wordline cut is sharper: the cut inverter at 1.2/0.6 um, the pull-down of the ``wlen`` gate
+  at 2.4 um and the row enable's pull-up at 3.3 um. The wordline then falls about 0.37 ns after the
+  cut at ss, and the lowest read bitline is 64 % of VDD.
+- The decoder's enable buffer pulls ``wlen_p`` up through 10.8 um (0.18 um long) and the row select
+  stack is 1.5 um, which brings the wordline 0.45 ns after ``wlen``.
+- With the sharper cut the split is set by the wordline's pulse, not by sense enable, so the
+  chain's second stage went from 0.40 to 0.25 um.
+- The latch's cross-coupled nmos went from 0.30 to 0.20 um and its output inverters' nmos from 1 to
+  0.5 um, which raises their trip point, so ``set`` and ``rst`` rise sooner.
+
+With these, access at ss was 2.263 ns with ``isolate_b`` still carrying 58.6 um of wire, and 2.449
+ns with its 10 um. Isolated 0.26 ns before SAE, the floating sense nodes sagged as the latch fired,
+and it took 0.54 ns from SAE to ``set`` against 0.40 ns. The isolating gate's pull-down is now
+0.3 um, so ``isolate_b`` falls 0.07 ns before SAE and the read selects turn off in the first
+150 ps of the latch's decision. Access at ss is then 2.136 ns at a 0.02 ns step, and the high
+bitline of a read stays above 98.5 % of VDD at every corner (``read_high_bitline``), so the
+kickback that the isolation keeps off the bitlines stays small. The offset deck's stand-ins for the
+other seven amplifiers' sense enable and read-mux gates were sized again to these edges.
+
+Two changes were tried and dropped. Taking ``wlen`` and ``rdstart`` straight from ``act_b`` and
+``pre_n`` through three-input gates loaded ``act_b``, so ``act`` came 0.14 ns later and ``pre_b``
+at 1.36 ns, the precharge led the wordline by only 0.08 ns, and the high bitline of a write sagged
+to 55 % of VDD at ss. A clock input inverter of 0.6/1.2 um stopped the ramp half of the function
+bench at ff with "timestep too small" at the bench buffer's node ``xclk.mid`` at 55 ns, where the
+0.3/0.6 um inverter runs through, and the clock input stays at 0.3/0.6 um.
+
+The write enable's pmos went to 0.18 um for standby leakage. At 3 um the high bitline of a write
+sagged to 90.2 % of VDD at fs, because the drivers pulled later against the opening row, and at
+4 um it holds 91.4 %.
+
 Standby leakage by block
 ------------------------
 
-At ff, 1.32 V, 110 C on the schematic, after the write-path repair, the macro drew 9.277 nA a bit.
-Each block was fed from its own zero-volt source in a copy of the leakage deck, kept outside the
-project.
+The drawn core drew 9.267 nA a bit at ff, 1.32 V, 110 C on nominal devices, and four fixed-seed
+mismatch samples of the same bench drew 9.89 to 10.08 nA a bit, because leakage is exponential in
+the threshold and mismatch raises the average over the macro. The periphery outside the array was
+cut from devices off the access path, and the access repairs above were held to add no standby
+current. Each block was fed from its own zero-volt source in a copy of the leakage deck, kept
+outside the project, on the extracted array with the schematic periphery.
 
 .. list-table::
    :header-rows: 1
 
    * - Block
-     - nA
+     - nA now
+     - Drawn core, nA
      - First cut, nA
-   * - cells
-     - 811.2
+   * - cells (extracted array)
+     - 808.9
+     - 808.9
      - 811
    * - column mux (bitline leakage into the cells)
-     - 466.7
+     - 466.4
+     - 466.4
      - 467
    * - sense amplifiers
+     - 307.3
      - 392.2
      - 392
    * - control
+     - 395.1
      - 423.9
      - 364
    * - row decoder
+     - 169.6
      - 148.5
      - 148
    * - write drivers
+     - 101.2
      - 101.3
      - 38
    * - delay
-     - 31.1
+     - 30.7
+     - 31.2
      - 26
+   * - macro, a bit
+     - 8.903
+     - 9.267
+     - 8.78
 
-The write drivers rose because WD and WDB now sit at VDD over the 2 um pull-down stacks, and the
-control block because of the header buffer, the larger WEN inverter and the write-select enable.
+The cuts in the control block are the WEN driver's pmos (3 um at 0.13 um, 28 nA, now 4 um at
+0.18 um) and the latch outputs' pmos (0.15 to 0.18 um). In the sense amplifiers the NOR latch's pmos went to 0.25 um and its feedback
+nmos to 0.3 um. The row decoder rose by the wider enable pull-up. Six fixed-seed mismatch samples
+now draw 9.474 to 9.696 nA a bit (``signoff sim`` of leakage at ff, the row
+``standby_leakage_mismatch``). The nominal figure is over the 8.5 nA a bit that the review of the
+drawn core aimed at, because the largest cut had to be given back (Slow inverters and the function
+bench at ff, below).
+
 The extracted array alone drew 5.02 nA a bit (3.16 nA from its supply and 1.86 nA of bitline
 leakage), which is what the row ``array_leakage_budget`` holds to 5.7 nA.
+
+Error model
+-----------
+
+The model bench picks the cell's six devices in the extracted netlist by their type and nets, so
+Magic's X0 to X5 in any terminal order serve, and steps every one of the kit's mismatch terms that
+ngspice can alter on its PSP instances (threshold, current factor, width and length), so no term is
+left out. Two failures were met on the way. ngspice exits with 0 after an ``alter`` or a ``write``
+that failed, so the bench reads its own log and fails on any error line, and each sweep starts from
+``destroy all`` so that a failed one cannot leave an older plot behind. And the sensing half's first
+offset, from threshold steps alone, was 5.4 mV at sf against about 10 mV in the sense rows. The
+kit's length mismatch is a fixed 2 nm, as large on the 0.13 um input pair as its threshold term
+(5.3 mV against 5.7 mV), and the offset now steps all four terms.
+
+The model's VMIN follows Lacord et al. (V_MIN extraction methodology, Eq. 8) with sigma fitted
+against the supply like SNM, from the two fitting supplies. The line overstates SNM at low supply.
+Simulated directly on the extracted cell at ss, Z falls to 5.61 near 0.41 V, where the model gives
+0.338 V, and the line is 13 to 19 mV above the butterflies between 0.35 and 0.55 V. Both are far
+under the stretch row's 0.85 V. The planted pull-down fault (``tests/faults/bitcell_pulldown_long.patch``)
+moves the model's VMIN at ss from 0.338 to 0.013 V. The 0.20 um pull-down loses read SNM at 1.08 V
+(183.2 to 146.1 mV at fs, which fails ``read_snm``) but gains it at low supply, where the kit's
+longer nmos has the lower threshold, so the fitted slope falls from 0.209 to 0.130 and the
+extrapolated line crosses Z = 5.61 far lower. VMIN from a linear fit is no guard against such a
+fault, and ``read_snm`` is what catches it.
+
+spicelib's RawRead (1.6.4) was tried in place of ``model/raw.py``. It failed 16 of the 25 raw-file
+tests: it accepted too few points, an extra or a missing variable, NaN and infinite values,
+complex data, a second plot and two vectors of one name, and raised other errors than the tests
+expect on the truncated files. ``model/raw.py`` is kept and spicelib is not installed.
+
+The sensing half steps the read cell's access and pull-down devices and the read-mux pair in its
+own read of one column, and every device of the sense amplifier in the offset deck. Its nominal
+split equals the sense bench's with no mismatch, and its offset follows the trim search within
+0.6 to 5 % on single ±3 sigma steps. Its sensing Z is about 1.45 times that of the sense rows at tt
+and sf (30-sample runs on the circuit before the access repairs: 20.2 against 13.9 at tt and 14.8
+against 10.2 at sf), because the split also spreads with the timing of the wordline cut, the
+isolation and SAE, which the devices it steps do not carry. Stepping the 16 devices of the delay
+chain once each at sf gave 8.3 mV of split sigma, and the wordline cut path through the control
+block and the row decoder is the likely rest. One column run costs about 8 s, so stepping those
+paths device by device does not fit the bench's budget, and the model's sensing tail stays
+optimistic by that factor. The sense rows on the transistors judge the sensing margin.
+
+Slow inverters and the function bench at ff
+--------------------------------------------
+
+The 17 slow inverters of the latch inputs and the latch-enable stretch each leaked about 6 nA at
+ff, 1.32 V, 110 C through their long nmos (0.15/0.25 um), because the kit's sg13_lv nmos leaks more
+as its channel grows. Two 0.13 um nmos in series in place of each took the macro to 8.519 nA a bit
+and the six mismatch samples to 9.017 to 9.279 nA. With them, both halves of the function bench at
+ff stopped with "timestep too small" at the clock's input buffer (``xclk.mid``, 174.7 and 284.6 ns),
+each about 0.3 ns before a falling clock edge in a write cycle, where the same decks ran through at
+the other four corners. A 1 ns maximum step stopped the preset half at 84.3 ns (``xctrl.clk_b``), a
+lower device of each stack tied on stopped the ramp half at 164.7 ns (``xctrl.clk_b``), and a larger
+``gmin`` stopped both halves where they had stopped before. A 0.25 ns maximum step and the default
+truncation error tolerance of 7 each ran through the first 300 ns, but cost 3 % and about 9 % more
+iterations at ss, which CI's CPU budget does not have. The single long nmos is back, and with it
+the function bench ran through at all five corners with every bit right (720 to 808 s of CPU a
+half, the decks run by hand on the netlists of ``signoff sim``). The stop at the clock's input buffer
+is the one met before (Function bench over the CPU budget), and its cause is still not known.

@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 the requirements and the plan. They worked concrete cases by hand and in Python, and no circuit was
 simulated for the review. A second review of the plan, also without simulation, found three more
 cases (S1 to S3). The first-cut macro was then reviewed by reading its netlists and simulating its
-benches (V1 to V9), and the repairs and the drawing plan by reading alone (W1 to W5). Each table
+benches (V1 to V9), and the repairs and the drawing plan by reading alone (W1 to W5). The drawn core
+was reviewed by a clean-clone CI run and by ``signoff sim`` runs with extra probes and with the
+kit's mismatch models (X1 to X3), and its repair plan by reading the netlists and running single
+devices and benches in a copy (Y1 to Y5). Each table
 keeps a finding with its severity, the fix, and the test or run that covers it. The runs of the
 first two tables were ``signoff`` runs on the schematic. The runs named in the last two are on the
 extracted cell and array with the schematic periphery unless they say otherwise, and the figures of
@@ -317,3 +320,79 @@ Review of the repairs and the drawing plan
        take CI past 60 min.
      - Write margin by ``.dc`` sweeps, and both configurations at once in ``make signoff``.
      - CI time and CPU in the README, Run times.
+
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - X1
+     - high
+     - Standby leakage with mismatch: four fixed-seed samples of the leakage bench drew 9.89 to
+       10.08 nA a bit at ff, 1.32 V, 110 C against 9.27 nA on nominal devices, two of them over
+       the specification's 10 nA.
+     - The periphery's standby current cut from devices off the access path (the NOR latch of the
+       sense amplifiers, the WEN driver, the latch outputs), 8.90 nA a bit on nominal devices. The
+       cut in the slow inverters (to 8.52 nA) was given back, because it stopped the function bench
+       at ff (design notes, Slow inverters and the function bench at ff).
+     - Project row ``standby_leakage_mismatch``, every one of six samples at most 10 nA; the split
+       by block in the design notes.
+   * - X2
+     - high
+     - The periphery was simulated with no wire load, so access, the sense window and power were
+       optimistic.
+     - A capacitor on every line that leaves its block, inside the block that drives it, from its
+       length over the drawn array and the array's extracted figures (0.39 fF/um on Metal3,
+       0.24 fF/um on Metal2).
+     - Every row of ``signoff/alpzet.toml`` at every corner; access, split and power before and
+       after in the design notes (Wire loads on the periphery).
+   * - X3
+     - medium
+     - Access at ss, 1.08 V, 110 C missed the 2.5 ns stretch row, with the wordline waiting for the
+       whole precharge release in series and 0.70 ns from SAE to DOUT.
+     - The wordline enable taken from the precharge chain's second stage, a sharper wordline cut,
+       a faster decoder enable and a retimed isolation and sense amplifier.
+     - ``access_stretch`` at every corner and at the crossings; project row
+       ``precharge_off_before_wordline``.
+   * - Y1
+     - high
+     - The paths that X3 speeds up are pmos that are off in standby, so a faster access could cost
+       the leakage that X1 needs.
+     - The leakage cuts are off the access path, and the faster stages are nmos or stacks that are
+       off in standby, or pmos at 0.15 to 0.18 um.
+     - ``standby_leakage`` and ``standby_leakage_mismatch`` after the access repairs.
+   * - Y2
+     - medium
+     - The sense decks instantiate the blocks without the top level, so wire loads placed there
+       would miss the sense rows.
+     - Each wire capacitor sits in the block that drives the line. The offset deck's stand-ins for
+       the other amplifiers' sense enable and read-mux gates were sized again to the column
+       bench's edges, with a trim on ``isolate_b``.
+     - ``sense_margin_z0`` and ``sense_margin_z1`` at every corner.
+   * - Y3
+     - medium
+     - A model of the nominal split against the offset alone would put the sensing tail eight
+       orders too low.
+     - The model's own column read steps the read cell's access and pull-down devices and the
+       read-mux pair. Its sensing Z is still about 1.45 times that of the sense rows, because the
+       split also spreads with the delay chain and the wordline cut, which it does not step.
+     - The model's sensing Z against the sense rows of the same run (README); a test where twice
+       the split's sigma moves P_fail.
+   * - Y4
+     - medium
+     - The extracted cell's devices are X0 to X5, so an ``alter`` by schematic name fails.
+     - Devices picked by type and nets.
+     - ``tests/test_devices.py`` on a renumbered netlist; the model bench at every corner.
+   * - Y5
+     - medium
+     - The new rows and the model bring CI past 200 CPU-min.
+     - The access deck's maximum step of 0.03 ns (73 % of the CPU, 14 ps longer at ss) and the
+       leakage deck's 1 ns pay for the new runs.
+     - CI's CPU printed by ``.ci/run``; a run of ``.ci/run`` held to two cores, in the README.

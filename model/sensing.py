@@ -12,13 +12,13 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 from benches.decks import runnable  # noqa: E402
 from model.budget import z_of  # noqa: E402
+from model.cell import TERMS, ModelError, kit_mismatch, one_sigma  # noqa: E402
+from model.cell_deck import kit_models  # noqa: E402
 from model.devices import NetlistError, alter_path, cell_roles, parse_subckt, subckt_body  # noqa: E402
 from model.margin import LogError, last_values  # noqa: E402
 
 COLUMN_DECK = ROOT / "benches" / "sense_column.sp"
 OFFSET_DECK = ROOT / "benches" / "sense_offset.sp"
-MISMATCH_FILE = "sg13g2_moslv_mismatch.lib"
-TERMS = ("delvto", "factuo", "w", "l")
 
 # the column deck reads a 0 on bit 0 and a 1 on bit 1, each cell on column 0 of its mux
 READS = {"0": ("xcell0", "xmux0", "q"), "1": ("xcell1", "xmux1", "qb")}
@@ -33,9 +33,6 @@ PROBE_LEVEL = 0.04
 LINEAR_LIMIT = 0.25
 NOISE_BAND_START = 1e3
 
-CORNER_LIB = re.compile(r"^\s*\.lib\s+\"?([^\s\"]+)\"?\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-KIT_PARAMETER = re.compile(r"^\s*\.param\s+sg13g2_lv_(nmos|pmos)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)",
-                           re.IGNORECASE | re.MULTILINE)
 ERROR_LINE = re.compile(r"^\s*(error|fatal|warning from checkvalid)\b.*$|^.*(simulation\(s\) aborted|timestep too small"
                         r"|no such vector|no such variable).*$", re.IGNORECASE | re.MULTILINE)
 CASE_LINE = re.compile(r"^case: (\S+)\s*$", re.MULTILINE)
@@ -47,47 +44,10 @@ class SensingError(ValueError):
 
 def kit_coefficients(header_text):
     """Pelgrom coefficients of sg13_lv by type and term, from the kit that the header loads."""
-    folder = None
-    for path, section in CORNER_LIB.findall(header_text):
-        if Path(path).name.lower() != "cornermoslv.lib":
-            continue
-        if "mismatch" in section.lower() or "stat" in section.lower():
-            raise SensingError(f"the header loads {section}, but the model steps nominal devices")
-        folder = Path(path).parent
-    if folder is None:
-        raise SensingError("the header loads no cornerMOSlv.lib section")
-
-    path = folder / MISMATCH_FILE
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise SensingError(f"{path}: cannot read ({error.strerror})") from None
-    found = {"nmos": {}, "pmos": {}}
-    for kind, term, value in KIT_PARAMETER.findall(text):
-        try:
-            found[kind.lower()][term.lower()] = float(value)
-        except ValueError:
-            raise SensingError(f"{path}: {term} of {kind} is {value!r}, not a number") from None
-    for kind, terms in found.items():
-        missing = [term for term in ("delvto", "factuo", "dw", "dl") if term not in terms]
-        if missing:
-            raise SensingError(f"{path}: no {kind} coefficient for {', '.join(missing)}")
-        if not all(math.isfinite(value) and value > 0 for value in terms.values()):
-            raise SensingError(f"{path}: {kind} coefficients must be positive, got {terms}")
-    return found
-
-
-def one_sigma(device, kit):
-    """Nominal and one-sigma value of each term of the device's PSP instance, in its own units."""
-    coefficients = kit[device.kind]
-    root_area = math.sqrt(device.w_um * device.l_um)
-    width, length = device.w_um * 1e-6, device.l_um * 1e-6
-    return {
-        "delvto": (0.0, coefficients["delvto"] / root_area),
-        "factuo": (1.0, 1.0 + coefficients["factuo"] / root_area),
-        "w": (width, width + coefficients["dw"]),
-        "l": (length, length + coefficients["dl"]),
-    }
+        return kit_mismatch(kit_models(header_text))
+    except ModelError as error:
+        raise SensingError(str(error)) from None
 
 
 def opposite(steps, term):

@@ -10,10 +10,10 @@ xclk1 clk_b clk_i vdd vss ctrl_inv wn=0.60u wp=1.20u plength=0.15u
 * after a read the cut wlen is already low and would let the next address in under an open row.
 * The enable's fall is stretched by four slow stages so that the wordline is down before new data
 * reaches a write driver.
-xhold0 wlon hold1 vdd vss ctrl_slow_inv
-xhold1 hold1 hold2 vdd vss ctrl_slow_inv
-xhold2 hold2 hold3 vdd vss ctrl_slow_inv
-xhold3 hold3 wlon_late vdd vss ctrl_slow_inv
+xhold0 wlon hold1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u ; minimum width and long channels: slow and small
+xhold1 hold1 hold2 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold2 hold2 hold3 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xhold3 hold3 wlon_late vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
 xhold4 wlon wlon_late row_idle vdd vss ctrl_nor2 ; rises only when wlon and its delayed copy are both low
 xopen clk_b wen_b row_idle open_b vdd vss ctrl_nand3
 xopen1 open_b open vdd vss ctrl_inv wn=1.00u wp=2.00u          ; 15 latches
@@ -121,15 +121,6 @@ xp y a vdd vdd sg13_lv_pmos w={wp} l={plength} ng=1
 xn y a vss vss sg13_lv_nmos w={wn} l={nlength} ng=1
 .ends
 
-* slow and small
-* Two short nmos in series in place of one long one, because the kit's sg13_lv nmos leaks more
-* as its channel grows, and an off stack leaks a fraction of a single device.
-.subckt ctrl_slow_inv a y vdd vss
-xp y a vdd vdd sg13_lv_pmos w=0.30u l=0.25u ng=1
-xn1 y a mid vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-xn2 mid a vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-.ends
-
 .subckt ctrl_nand2 a b y vdd vss wn=0.60u wp=0.60u
 xp1 y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 xp2 y b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1
@@ -172,8 +163,8 @@ xn3 y c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1
 * input delay
 * the input is delayed by two slow stages so that it reaches the gate after the latch has closed,
 * which keeps the hold time short against the clock buffer and enable gate
-xd1 d d1 vdd vss ctrl_slow_inv
-xd2 d1 d2 vdd vss ctrl_slow_inv
+xd1 d d1 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
+xd2 d1 d2 vdd vss ctrl_inv wn=0.15u wp=0.30u nlength=0.25u plength=0.25u
 
 * pass gate and storage
 xtn d2 en n vss sg13_lv_nmos w=0.30u l=0.13u ng=1
