@@ -2,7 +2,7 @@ PYTHON ?= python3
 # klayout.db is in the EDA python
 PYTHON_EXE ?= python3
 CONFIG := signoff/alpzet.toml
-BENCHES := snm write sense access leakage power function
+BENCHES := snm write sense access leakage power function model
 GENERATED := spice/alpzet_array.sp benches/stimulus benches/array_leakage_state.inc benches/array_leakage_run.inc
 CROSSING_BENCHES := snm write sense access leakage
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs

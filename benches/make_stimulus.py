@@ -371,7 +371,7 @@ def leakage_state():
 
 def leakage_run():
     """Mean supply current over 10 ns after settling, then a check that every cell and output held."""
-    # a 1 ns maximum step gives the same figure as the printing step's 0.1 ns, in 83 % of the CPU
+    # a 1 ns maximum step gives the same figure as the printing step's 0.1 ns, in 75 % of the CPU
     lines = [HEADER.rstrip(), "tran 0.1n 30n 0 1n",
              "meas tran supply find v(vdd) at=29n",
              "meas tran current avg i(vsupply) from=20n to=30n",

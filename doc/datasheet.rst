@@ -101,9 +101,10 @@ at every corner, with 100 ps edges through a two-inverter driver.
 Results
 -------
 
-All figures are from the CI run of 2026-12-26 on commit d955501 (``signoff run`` of
+All figures are from the CI run of 2026-12-26 on commit 47642e0 (``signoff run`` of
 ``signoff/alpzet.toml`` and ``signoff/alpzet_core.toml``). The bit cell and the array are the
-extracted layouts, capacitance only, and the periphery is its schematic.
+extracted layouts, capacitance only, and the periphery is its schematic with estimated wire loads.
+The model's figures come from the error model on the extracted cell.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +115,7 @@ extracted layouts, capacitance only, and the periphery is its schematic.
      - Where
    * - CLK rising to DOUT, 15 fF
      - 4 ns at most
-     - 2.958 ns
+     - 2.184 ns
      - ss, 1.08 V, 110 C
    * - read SNM, smaller lobe
      - 150 mV at least
@@ -134,15 +135,19 @@ extracted layouts, capacitance only, and the periphery is its schematic.
      - sf, 1.08 V, -20 C
    * - sense margin sigma/mean, 30 samples
      - 0.1694 at most (Z 5.9)
-     - 0.0977
+     - 0.1187
      - sf, 1.08 V, -20 C
    * - lowest read bitline, share of VDD
      - 50 % at least
-     - 51.6 %
+     - 59.1 %
      - fs, 1.08 V, 110 C
-   * - standby current a bit
+   * - standby current a bit, nominal devices
      - 10 nA at most
-     - 9.267 nA
+     - 8.903 nA
+     - ff, 1.32 V, 110 C
+   * - standby current a bit, each of 6 mismatch samples
+     - 10 nA at most
+     - 9.696 nA
      - ff, 1.32 V, 110 C
    * - standby current a bit, array alone
      - 5.7 nA at most
@@ -150,12 +155,20 @@ extracted layouts, capacitance only, and the periphery is its schematic.
      - ff, 1.32 V, 110 C
    * - power, 100 MHz, alternating reads and writes
      - 0.5 mW at most
-     - 0.189 mW
+     - 0.227 mW
      - tt, 1.2 V, 27 C
    * - wrong bits of 512, checkerboard and inverse
      - 0
      - 0
      - every corner
+   * - model SNM at 1.08 V against the transistors
+     - 10 mV at most
+     - 1.75 mV
+     - ss, 1.08 V, 110 C
+   * - model VMIN (stretch)
+     - 0.85 V at most
+     - 0.338 V
+     - ss
 
 Area
 ----

@@ -315,8 +315,7 @@ With the loads alone (commit a314dca, ``signoff sim`` with no mismatch, extracte
 access at ss, 1.08 V went from 2.958 to 3.153 ns, the lowest read bitline at ss from 59.3 % to
 44.5 % of VDD, under the 50 % of its row, and power at tt from 0.1885 to 0.2198 mW. The sense
 bench's split grew from 244.0 to 272.5 mV at ss and from 212.6 to 243.0 mV at sf (no mismatch, both
-from ``signoff sim``), because the cut now reached the wordline later while sense enable carried
-its own wire. Taken across the slices, 58.6 um of wire on ``isolate_b`` had given 2.935 ns at ss,
+from ``signoff sim``), because the cut reached the wordline later. Taken across the slices, 58.6 um of wire on ``isolate_b`` had given 2.935 ns at ss,
 because a late isolation makes the latch faster (below).
 
 Access path after the wire loads
@@ -350,9 +349,11 @@ With these, access at ss was 2.263 ns with ``isolate_b`` still carrying 58.6 um 
 ns with its 10 um. Isolated 0.26 ns before SAE, the floating sense nodes sagged as the latch fired,
 and it took 0.54 ns from SAE to ``set`` against 0.40 ns. The isolating gate's pull-down is now
 0.3 um, so ``isolate_b`` falls 0.07 ns before SAE and the read selects turn off in the first
-150 ps of the latch's decision. Access at ss is then 2.136 ns at a 0.02 ns step, and the high
-bitline of a read stays above 98.5 % of VDD at every corner (``read_high_bitline``), so the
-kickback that the isolation keeps off the bitlines stays small. The offset deck's stand-ins for the
+150 ps of the latch's decision. Access at ss was then 2.136 ns at a 0.02 ns step with a clock input
+inverter of 0.6/1.2 um, and it is 2.184 ns in the final circuit, whose clock input inverter stayed
+at 0.3/0.6 um (below) and whose access deck runs at a 0.03 ns maximum step (14 ps longer than at
+0.02 ns, in 73 % of the CPU). The high bitline of a read stays above 98.2 % of VDD at every corner
+(``read_high_bitline``), so the kickback that the isolation keeps off the bitlines stays small. The offset deck's stand-ins for the
 other seven amplifiers' sense enable and read-mux gates were sized again to these edges.
 
 Two changes were tried and dropped. Taking ``wlen`` and ``rdstart`` straight from ``act_b`` and

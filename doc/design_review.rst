@@ -8,10 +8,10 @@ cases (S1 to S3). The first-cut macro was then reviewed by reading its netlists 
 benches (V1 to V9), and the repairs and the drawing plan by reading alone (W1 to W5). The drawn core
 was reviewed by a clean-clone CI run and by ``signoff sim`` runs with extra probes and with the
 kit's mismatch models (X1 to X3), and its repair plan by reading the netlists and running single
-devices and benches in a copy (Y1 to Y5). Each table
-keeps a finding with its severity, the fix, and the test or run that covers it. The runs of the
-first two tables were ``signoff`` runs on the schematic. The runs named in the last two are on the
-extracted cell and array with the schematic periphery unless they say otherwise, and the figures of
+devices and benches in a copy (Y1 to Y5). Each table keeps a finding with its severity, the fix,
+and the test or run that covers it. The runs of the first two tables were ``signoff`` runs on the
+schematic. The runs named in the last three are on the extracted cell and array with the schematic
+periphery unless they say otherwise, and the figures of
 the whole ``signoff run`` are in the results table of the README.
 
 First review
@@ -394,5 +394,6 @@ Review of the drawn core
      - medium
      - The new rows and the model bring CI past 200 CPU-min.
      - The access deck's maximum step of 0.03 ns (73 % of the CPU, 14 ps longer at ss) and the
-       leakage deck's 1 ns pay for the new runs.
+       leakage deck's 1 ns (75 %, the same figure). The CI run of 47642e0 held to two cores used
+       189.5 CPU-min in 95.1 min.
      - CI's CPU printed by ``.ci/run``; a run of ``.ci/run`` held to two cores, in the README.

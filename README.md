@@ -30,12 +30,15 @@ transistor netlists, and the whole macro is simulated in ngspice with the extrac
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 (`.ci/run` on a clean clone of d955501 with
-an empty HOME, which ran `signoff run` on both configurations; its `spec/table.md` and
-`values.csv`). The bit cell and the array are
-the extracted layouts (capacitance only) in every bench, and the periphery blocks (row decoder,
-column mux, write driver, sense amplifier, delay and control) are their schematics. signoff marks a row "met on the schematic" when any block of its
-bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of signoff/pending.
+Every figure below comes from the CI run of 2026-12-26 on commit 47642e0 (`.ci/run` on a clean
+clone with an empty HOME, held to two cores with `taskset -c 0,1`, which ran `signoff run` on both
+configurations; its `spec/table.md`, `values.csv` and run logs). The bit cell and the array are the
+extracted layouts (capacitance only) in every bench, and the periphery blocks (row decoder, column
+mux, write driver, sense amplifier, delay and control) are their schematics, with an estimated wire
+capacitance on every line that leaves its block. signoff marks a row "met on the schematic" when
+any block of its bench is a schematic. The model rows come from the error model (`model/bench.py`),
+which simulates the extracted cell and the sense path at each corner. Both verdicts were SIGNOFF
+OPEN, open only on the rows of signoff/pending.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -45,24 +48,34 @@ bench is a schematic. Both verdicts were SIGNOFF OPEN, open only on the rows of 
 | write_margin | at least 250 mV | 275.0 mV | sf, 1.08 V, -20 C | extracted cell, schematic driver and mux | met |
 | write_margin_crossings (project row) | at least 250 mV | 280.4 mV | ss, 1.08 V, -20 C | as write_margin | met |
 | write_margin_z_q0, q1 (project rows, 50 samples) | sigma/mean at most 0.1694 | 0.0695, 0.0814 | sf, 1.08 V | as write_margin | met |
-| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.0977, 0.0816 | sf, 1.08 V | extracted cells, schematic periphery | met |
-| access | at most 4 ns | 2.958 ns | ss, 1.08 V, 110 C | extracted array, schematic periphery | met |
-| access_stretch | at most 2.5 ns | 2.958 ns | ss, 1.08 V, 110 C | as access | missed (stretch) |
-| read_high_bitline (project row) | at least 90 % of VDD | 98.8 % | fs, 1.08 V | as access | met |
-| read_low_bitline (project row) | at least 50 % of VDD | 51.6 % | fs, 1.08 V | as access | met |
-| write_high_bitline (project row) | at least 90 % of VDD | 91.8 % | fs, 1.08 V | as access | met |
-| write_path_low (project row) | at least -100 mV | -56.1 mV | sf, 1.08 V | as access | met |
-| standby_leakage | at most 10 nA a bit | 9.267 nA a bit | ff, 1.32 V, 110 C | as access | met |
-| power | at most 0.5 mW | 0.1885 mW | tt, 1.2 V | as access | met |
+| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.0878, 0.1187 | sf, 1.08 V, -20 C | extracted cells, schematic periphery | met |
+| access | at most 4 ns | 2.184 ns | ss, 1.08 V, 110 C | extracted array, schematic periphery | met |
+| access_stretch | at most 2.5 ns | 2.184 ns | ss, 1.08 V, 110 C | as access | met (stretch) |
+| read_high_bitline (project row) | at least 90 % of VDD | 98.3 % | fs, 1.08 V | as access | met |
+| read_low_bitline (project row) | at least 50 % of VDD | 59.1 % | fs, 1.08 V | as access | met |
+| write_high_bitline (project row) | at least 90 % of VDD | 92.2 % | fs, 1.08 V | as access | met |
+| write_path_low (project row) | at least -100 mV | -86.3 mV | sf, 1.08 V | as access | met |
+| precharge_off_before_wordline (project row) | at least 0 ns | 0.213 ns | ff, 1.08 V, -20 C | as access | met |
+| standby_leakage | at most 10 nA a bit | 8.903 nA a bit | ff, 1.32 V, 110 C | as access | met |
+| standby_leakage_mismatch (project row, 6 samples, each) | at most 10 nA a bit | 9.696 nA a bit (samples 9.474 to 9.696) | ff, 1.32 V, 110 C | as access | met |
+| power | at most 0.5 mW | 0.2273 mW | tt, 1.2 V | as access | met |
 | function_typical, function | 0 of 512 bits wrong | 0 at every corner | all five corners | as access | met |
-| write_close_before_data (project row) | at least 0 ns | 0.316 ns | ff, 1.32 V, -20 C | as access | met |
-| read_then_write_no_wordline (project row) | at most 100 mV | 5.3 mV | fs, 1.08 V, 110 C | as access | met |
+| write_close_before_data (project row) | at least 0 ns | 0.327 ns | ff, 1.32 V, -20 C | as access | met |
+| read_then_write_no_wordline (project row) | at most 100 mV | 6.4 mV | ff, 1.32 V, -20 C | as access | met |
+| model_snm_agreement | at most 10 mV | 1.75 mV | ss, 1.08 V, 110 C | model, from butterflies of the extracted cell | met |
+| model_vmin_stretch | at most 0.85 V | 0.338 V | ss | model | met (stretch) |
 | alpzet_core: read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | extracted cell | met |
 | alpzet_core: array_leakage, array_leakage_budget (project row, at most 5.7) | at most 10 nA a bit | 5.019 nA a bit | ff, 1.32 V, 110 C | extracted array | met |
 | alpzet_core: drc, lvs, pex | zero errors, match | 0 errors, both cells match | | both layouts | passed |
 | LU.b and wide-line spacing (`make rules`) | 20 um, 0 violations | 1.397 um, 0 violations | | both layouts | met, see below |
-| model_snm_agreement, model_vmin_stretch | | not measured | | | the error model is not built yet |
 | bist_bench and the eight other bist rows | | not measured | | | the self-test controller is not built yet |
+
+The planted faults were each caught in the same run: the narrow write-driver footer fails
+write_margin, the pull-up contact left out of the drawn cell fails LVS, and the bit cell's pull-down
+drawn and netlisted at 0.20 um fails read_snm (146.1 mV at fs, against 183.2 mV without it). The
+same pull-down moves the model's VMIN at ss from 0.338 V to 0.013 V, in a run of the model bench on
+a patched copy outside CI (design notes, Error model, where the direction is explained). The logic
+fault comes with the self-test controller.
 
 The four rule rows of signoff/alpzet_core.toml stand in signoff/pending with a reason that starts
 with "tool:". signoff voids a command bench that never reads the netlist it writes, and
@@ -73,38 +86,84 @@ margin is the Metal1 rule itself (0.220 um).
 
 Figures at each corner from the same CI run (access bench at 1.08 V, function bench at each
 corner's own supply; the sense split is the mean of 30 mismatch samples of the sense bench's first
-read after an idle):
+read after an idle, and its Z is the mean over sigma of the margin reading a 0 and a 1):
 
-| Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | lowest read bitline (%) | written high bitline (%) | function bits wrong | function halves ramp, preset, wall (min) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 2.374 | 0.392 | 295.7 | 278.3 | 55.7 | 93.0 | 0 | 17.2, 17.6 |
-| ss | 2.958 | 0.511 | 290.6 | 240.7 | 59.3 | 93.2 | 0 | 15.7, 16.0 |
-| ff | 1.879 | 0.304 | 297.2 | 314.9 | 56.8 | 93.1 | 0 | 15.9, 16.3 |
-| sf | 2.423 | 0.358 | 254.5 | 209.6 | 63.2 | 94.1 | 0 | 16.1, 15.9 |
-| fs | 2.362 | 0.440 | 325.9 | 275.6 | 51.6 | 91.8 | 0 | 15.1, 16.1 |
+| Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | sense Z, 0 and 1 | lowest read bitline (%) | written high bitline (%) | precharge off to wordline (ns) | function bits wrong |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.753 | 0.261 | 317.3 | 317.1 | 14.7, 10.6 | 62.6 | 93.5 | 0.267 | 0 |
+| ss | 2.184 | 0.348 | 309.5 | 274.5 | 13.1, 9.4 | 63.9 | 93.4 | 0.332 | 0 |
+| ff | 1.395 | 0.199 | 322.3 | 357.7 | 16.7, 11.9 | 61.6 | 92.9 | 0.213 | 0 |
+| sf | 1.759 | 0.252 | 295.0 | 257.8 | 11.4, 8.4 | 64.9 | 94.2 | 0.273 | 0 |
+| fs | 1.765 | 0.286 | 339.9 | 304.5 | 14.1, 10.6 | 59.1 | 92.2 | 0.258 | 0 |
 
-The sense bench's first read after an idle splits 6 to 18 % less than the access bench's read,
-which follows other accesses, at tt, ss, sf and fs, and 6 % more at ff. The sense rows are judged
-on the sense bench (design notes, Sense bench split below the access bench). The offset
-sigma of the sense amplifier through the column mux was 9.5 to 10.4 mV over the five corners.
+The offset of the sense amplifier through the column mux had a sigma of 6.9 to 7.4 mV over the
+30 samples of each corner. The sense bench's split spreads by 23 to 27 mV, about three times the
+offset. The model's steps of the read cell and the read mux account for about 16 mV of it, and the
+wordline's pulse, which now sets the split, also carries the mismatch of the delay chain and the
+cut path. Against the drawn core (design notes, Wire loads on the periphery, Access path after the
+wire loads), access at ss fell from 2.958 to 2.184 ns, the lowest read bitline at fs rose from 51.6
+to 59.1 % of VDD, power at tt rose from 0.1885 to 0.2273 mW with the wire loads and the faster
+periphery, and the worst sense Z fell from 10.2 to 8.4, above the 5.9 of the rows and the 8 that
+the budget aims at.
+
+## Error model
+
+The error model (`model/`, numpy and scipy) is one command bench, `model`, that simulates through
+the corner's models and the extracted cell. It sweeps the cell's butterflies at 0.9, 1.08 and
+1.32 V, fits SNM = alpha Vdd + beta for each lobe from 0.9 and 1.32 V (Lacord et al., V_MIN
+extraction methodology, Eq. 7), and compares the fit at 1.08 V with the butterfly there. It takes
+sigma of each lobe from one-sigma steps of every term of the kit's mismatch (threshold, current
+factor, W and L) on each of the six devices, picked in the extracted netlist by type and nets, and
+finds VMIN where the smaller lobe's Z falls to 5.61 (Eq. 8, with sigma fitted against the supply
+like SNM). For sensing it reads one column itself, steps the read cell's access and pull-down
+devices and the read-mux pair for the split's own spread, steps every device of the sense
+amplifier in the offset deck, and adds the input pair's noise from `.noise` over the integration
+time as an estimate. P_fail is the sum of both lobes' tails and both sensing tails.
+
+| Corner | SNM error (mV) | alpha, beta of each lobe | sigma a lobe (mV) | sigma_SNM/sigma_VT, pull-down | Z a lobe | VMIN (V) | sensing split, its sigma, offset sigma, noise (mV) | sensing Z, model | sensing Z, bench (0, 1) | P_fail |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.94 | 0.2056, 9.6 mV (both lobes alike) | 13.22 | 0.864 | 17.6 | 0.359 | 283.1, 16.1, 4.76, 0.32 | 16.9 | 14.7, 10.6 | 4.0e-64 |
+| ss | 1.75 | 0.2090, 10.6 mV (both lobes alike) | 13.06 | 0.854 | 18.2 | 0.338 | 276.2, 16.6, 4.80, 0.46 | 16.0 | 13.1, 9.4 | 1.5e-57 |
+| ff | 0.48 | 0.1834, 21.7 mV (both lobes alike) | 13.29 | 0.869 | 16.6 | 0.341 | 287.6, 15.0, 4.73, 0.31 | 18.3 | 16.7, 11.9 | 1.1e-61 |
+| sf | 1.08 | 0.2271, 19.7 mV (both lobes alike) | 13.69 | 0.895 | 19.3 | 0.302 | 260.1, 16.7, 4.30, 0.26 | 15.1 | 11.4, 8.4 | 1.2e-51 |
+| fs | 1.69 | 0.1581, 10.7 mV (both lobes alike) | 12.80 | 0.837 | 14.3 | 0.400 | 306.9, 15.3, 5.36, 0.76 | 18.9 | 14.0, 10.6 | 2.0e-46 |
+
+The model's per-lobe sigma at ss (13.06 mV) was checked once outside CI against a 300-sample run of
+the snm bench at ss (`signoff sim signoff/alpzet.toml snm --corner ss --samples 300`, commit
+6ea0cf0, extracted cell), which gave 14.01 mV for the lobe holding Q = 0 and 14.27 mV for Q = 1: the
+model is 6.8 and 8.5 % low, inside the 15 % asked of it. The same linear model applied to those 300
+samples' own draws gave 14.01 and 14.30 mV, so the gap is the draws of that run, not a missing term.
+Against the 50 samples of the rows read_snm_z_q0 and q1 of this CI run at ss, the rows give
+sigma/mean 0.0560 and 0.0651 (about 13.3 and 15.5 mV on the 238 mV of the lobe), against the model's
+0.0549, so the model is 2 % and 16 % under those 50 samples.
+
+The model's offset sigma (4.3 to 5.4 mV) is under the sense bench's (6.9 to 7.4 mV over its 30 fixed
+seeds), and its sensing Z is above the sense bench's at every corner, because the bench's split also
+spreads with the timing of the wordline cut, the isolation and sense enable, which the model does
+not step (design notes, Error model). The bit-fail probability it prints for sensing is therefore
+optimistic, and the sense rows on the transistors judge the sensing margin. The model's VMIN comes
+from a line fitted at 0.9 and 1.32 V, which overstates SNM at low supply, so a direct simulation at
+ss puts Z = 5.61 near 0.41 V instead of the model's 0.338 V. Both are far under the stretch row's
+0.85 V.
 
 ## Crossings
 
 `make crossings` ran the short benches once, with no mismatch, at the crossings of the
-specification's ranges, on the extracted cell and array (2026-12-25, commit c82f684 for the access
-bench at ss_cold, ff_hot_low, ss_bcs and ff_wcs, 55858ab for the rest, whose circuits are the same).
+specification's ranges, on the extracted cell and array: the access, sense and leakage benches on
+commit 47642e0 (2026-12-26), and the snm and write benches, whose circuits have not changed since,
+on commit 55858ab (2026-12-25). The access bench runs at 1.08 V at every crossing.
 
-| Corner | read SNM (mV) | write margin (mV) | sense split (mV) | access (ns) | lowest read bitline (%) | written high bitline (%) |
-|---|---|---|---|---|---|---|
-| ss, 1.08 V, -20 C (ss_cold) | 266.7 | 280.4 | 185.0 | 3.061 | 50.8 | 93.7 |
-| ff, 1.08 V, 110 C (ff_hot_low) | 177.9 | 442.4 | 257.2 | 1.905 | 62.3 | 92.6 |
-| ss devices, bcs passives, 1.08 V, 110 C (ss_bcs) | 238.1 | 344.1 | 224.4 | 2.947 | 59.3 | 93.2 |
-| ff devices, wcs passives, 1.32 V, -20 C (ff_wcs) | 220.3 | 383.0 | 291.4 | 1.885 | 56.8 | 93.1 |
+| Corner | read SNM (mV) | write margin (mV) | sense split (mV) | access (ns) | lowest read bitline (%) | written high bitline (%) | precharge off to wordline (ns) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, -20 C (ss_cold) | 266.7 | 280.4 | 263.7 | 2.210 | 64.0 | 94.1 | 0.348 |
+| ff, 1.08 V, 110 C (ff_hot_low) | 177.9 | 442.4 | 297.3 | 1.426 | 60.3 | 92.1 | 0.202 |
+| ss devices, bcs passives, 1.08 V, 110 C (ss_bcs) | 238.1 | 344.1 | 276.2 | 2.174 | 63.9 | 93.4 | 0.332 |
+| ff devices, wcs passives, 1.32 V, -20 C (ff_wcs) | 220.3 | 383.0 | 361.0 | 1.402 | 61.6 | 92.9 | 0.213 |
 
 Standby leakage is specified at ff, 1.32 V, 110 C only. With wcs passives at those conditions it
-is 9.267 nA a bit, the same as with the bcs passives of the locked corner. Every locked row holds at
-the crossings, and the project row read_low_bitline holds by 0.8 % of VDD at ss, -20 C. The stretch
-access row is missed at ss_cold and ss_bcs as at ss.
+is 8.903 nA a bit, the same as with the bcs passives of the locked corner. Every locked row holds at
+the crossings, the stretch access row too, and the access bench's worst write path low is -91.8 mV
+at ss, -20 C, inside its -100 mV.
 
 ## Layout
 
@@ -137,44 +196,47 @@ marker and relaxed rules.
 
 ## Run times
 
-CI, `.ci/run` on a clean clone with an empty HOME, passed (exit 0) four
-times with SIGNOFF OPEN on both configurations, open only on the rows of signoff/pending. Its test
-command is `make test`: generator check, 155 Python tests, `make rules` and both `signoff run` at
-the same time. The shell's `times` gave the CPU of everything the test command ran. Nothing else ran beside the
-last three; one ngspice run of a test case shared the machine for the first 8 minutes of the first.
+CI is `.ci/run` on a clean clone with an empty HOME. Its test command is `make test`: generator
+check, 221 Python tests, `make rules` and both `signoff run` at the same time. The shell's `times`
+gives the CPU of everything the test command ran. The run of 47642e0 was held to two cores (`taskset
+-c 0,1 .ci/run`), the machine's nominal size, with nothing else on those two cores (benches of the
+crossings ran on the other six cores for its first 15 minutes). It passed (exit 0) with SIGNOFF OPEN
+on both configurations, open only on the rows of signoff/pending.
 
-| Commit | Date | Wall on 8 cores | CPU (user + system) |
-|---|---|---|---|
-| 5277eb7 | 2026-12-25 | 1,581 s | 187.3 min |
-| f7bab70 | 2026-12-26 | 1,514 s | 189.3 min |
-| 92e158a | 2026-12-26 | 1,615 s | 200.1 min |
-| d955501 | 2026-12-26 | 1,501 s | 190.3 min |
+| Commit | Date | Cores | Wall | CPU (user + system) |
+|---|---|---|---|---|
+| 5277eb7 | 2026-12-25 | 8 | 1,581 s | 187.3 min |
+| f7bab70 | 2026-12-26 | 8 | 1,514 s | 189.3 min |
+| 92e158a | 2026-12-26 | 8 | 1,615 s | 200.1 min |
+| d955501 | 2026-12-26 | 8 | 1,501 s | 190.3 min |
+| 47642e0 | 2026-12-26 | 2 | 5,703 s (95.1 min) | 189.5 min |
 
-CI must stay under 200 CPU-min. The runs of f7bab70 and 92e158a simulated the same circuits and
-gave the same figures to every digit, so the 5.7 % between them is the machine's own spread. In
-d955501 the function halves take 8.6 % fewer iterations (design notes, Function bench over the CPU
-budget), and its run used 190.3 CPU-min, so the margin under 200 is about the size of that spread.
-Spread over 2 cores, 200 CPU-min is about 100 min, inside CI's 120 (an estimate, not a run on 2
-cores). The CPU of each configuration alone was not measured.
+CI must stay under 200 CPU-min, and held to two cores it must end within 105 min, inside CI's 120.
+The runs of f7bab70 and 92e158a simulated the same circuits and gave the same figures to every
+digit, so the 5.7 % between them is the machine's own spread. The error model (six runs of about
+a minute), the six mismatch samples of the leakage bench and the planted cell fault add about
+9 CPU-min by the table below. The access deck's 0.03 ns maximum step (from 0.02 ns) saves about
+3.4, and the leakage deck's 1 ns maximum step saves 9 s a run with the same figure to six digits
+(26.9 against 35.8 s by hand at ff). The whole run came to 189.5 CPU-min against the 190.3 of
+d955501 on eight cores, a difference inside the machine's spread. The CPU of each configuration
+alone was not measured.
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
-| function | 5 corners, two halves each | 720 to 813 s a half | by hand on the netlists of the CI run of 92e158a with the decks of d955501, six to ten runs at once |
-| sense | 150 samples | 17.4 s | `signoff sim` at sf, 3 samples one at a time, machine otherwise idle, with its extraction of the cell |
-| access | 5 | 152 s | `signoff sim` at tt |
+| function | 5 corners, two halves each | 720 to 808 s a half | by hand on the netlists of `signoff sim` of commit b4c7df9 with the slow inverters of 47642e0, ten runs at once on eight cores |
+| sense | 150 samples | 16.7 s | `signoff sim` at sf, 30 samples two at a time beside other runs |
+| access | 5 | 119 s | by hand at ss on the netlists of `signoff sim`, beside other runs |
 | power | 1 | 132 s | `signoff sim` at tt |
-| leakage | 1 | 40 s | `signoff sim` at ff, 1.32 V, 110 C |
+| leakage | 7 (1 nominal, 6 samples) | 27 s | by hand at ff, 1.32 V, 110 C |
+| model | 6 (each corner at 1.08 V, and ss again for the VMIN row) | 5 s for the cell and 52 to 58 s for sensing | the bench's own figures, `signoff sim` at each corner |
 | write | 109 | 1.3 s | by hand, one run at tt |
-| snm | 155, and 5 in the analog configuration | 1.3 s | `signoff sim` at tt |
+| snm | 155, 5 in the analog configuration and 5 under the planted cell fault | 1.3 s | `signoff sim` at tt |
 
 The function bench is about two thirds of the whole. Its two halves, 660 ns and 670 ns of the
-whole macro (2,567 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
+whole macro (2,565 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
 with a point of the supply ramp every 0.25 ns and a truncation error tolerance of 10 (design notes,
-Function bench over the CPU budget). In the CI run of d955501 each half took 15.1 to 17.6 min of
-wall time, ten halves at once beside the other benches, and the bench's `minutes` is 90. `make slice` ran the first 110 ns of the ramp half at ss
-on the schematic array in 105.8 s of CPU on one thread (commit 5277eb7, machine otherwise idle),
-which projects 10.6 min for the half. The analog configuration ran in under a minute, with drc
-13 s, lvs 4 s and pex 4 s.
+Function bench over the CPU budget, and Slow inverters and the function bench at ff). The bench's
+`minutes` is 90. The analog configuration ran in under a minute.
 
 ## Design
 
@@ -183,13 +245,15 @@ gate length of its pull-up, at fixed widths, following the cell sizing by gate l
 al. (V_MIN extraction methodology, Layout definition, Table 3). The access device sits at minimum
 width, so length is the knob that is left, and it is kept at 0.15 um because the kit's sg13_lv nmos
 leaks more as its channel grows (see the design notes). The sense amplifier and the sense-enable
-delay are sized to at least the cell's Z-score of 5.9. The StrongARM input pair sets an offset
-sigma of 9.5 to 10.4 mV over the five corners (30 samples each, measured through the column mux),
-and the delay chain is trimmed by the gate length of each stage. Its first stage cuts the wordline,
-so a read swings its bitline by less than half the supply, and its second opens the read mux and
-fires sense enable, which gives a split of 210 to 315 mV on the first read after an idle. With the
-cells' mismatch in the split as well, the sense rows' worst sigma/mean is 0.0977 at sf, a Z of 10.2.
-These figures are from the CI run named under Results, with the extracted cells.
+delay are sized to at least the cell's Z-score of 5.9. The wordline enable is taken from the
+precharge chain's second stage, beside the precharge line's driver, so the wordline rises 0.21 to
+0.33 ns after the precharge devices are off without waiting for the loaded precharge line. The
+delay chain's first stage cuts the wordline, so the wordline's pulse sets the split and a read
+swings its bitline by less than half the supply, and its second stage turns off the read mux as
+sense enable fires. The first read after an idle splits 258 to 358 mV over the five corners, and
+with the cells', the delay chain's and the amplifier's mismatch the sense rows' worst sigma/mean is
+0.119 at sf, a Z of 8.4. These figures are from the CI run named under Results, with the extracted
+cells.
 
 | Block | File | Content |
 |---|---|---|
@@ -199,9 +263,13 @@ These figures are from the CI run named under Results, with the extracted cells.
 | alpzet_colmux | spice/alpzet_colmux.sp | precharge and equalise of both columns and the sense nodes, PMOS read mux, NMOS write mux, cross-coupled PMOS keeper on each pair |
 | alpzet_wdrv | spice/alpzet_wdrv.sp | NMOS pull-downs gated by WEN and data, WD and WDB precharged while WEN is low, cross-coupled PMOS hold |
 | alpzet_sense | spice/alpzet_sense.sp | StrongARM latch, isolating inverters, NOR latch, DOUT driver |
-| alpzet_delay | spice/alpzet_delay.sp | two-stage chain from the read start: the first stage cuts the wordline, the second opens the read mux (isolate_b) and fires SAE through a buffer for eight amplifiers |
-| alpzet_ctrl | spice/alpzet_ctrl.sp | clock buffer, 15 input latches, precharge, wordline, write and read enables, column selects, wordline-driver header from the latched CE |
-| alpzet | spice/alpzet.sp | top level, 2,567 devices |
+| alpzet_delay | spice/alpzet_delay.sp | two-stage chain from the read start: the first stage cuts the wordline, the second turns off the read mux (isolate_b, through a weak gate so that it lands with SAE) and fires SAE through a buffer for eight amplifiers |
+| alpzet_ctrl | spice/alpzet_ctrl.sp | clock buffer, 15 input latches, precharge, wordline enable from the precharge chain's second stage, write and read enables, column selects, wordline-driver header from the latched CE |
+| alpzet | spice/alpzet.sp | top level, 2,565 devices |
+
+Every line that leaves a periphery block carries an estimated wire capacitance inside the block
+that drives it, from its length over the drawn array (58.6 by 21.6 um) and the array's extracted
+figures, 0.39 fF/um on Metal3 and 0.24 fF/um on Metal2, with the length beside it in the netlist.
 
 The datasheet (doc/datasheet.rst) gives the ports, the cycle and the timing. The design review
 table is in doc/design_review.rst and the failures met while designing in doc/design_notes.rst.
