@@ -66,8 +66,8 @@ xhdr2 hdr_p header_b vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.15u ; header g
 
 * write and read enables
 xwe_b we_l we_lb vdd vss ctrl_inv wn=0.15u wp=0.30u
-* wen is taken from act and nov rather than from wlon, two gates earlier, so the drivers pull
-* the bitline down before the wordline opens the row.
+* wen is taken from act and pre_e, as wlon is, so the drivers pull the bitline down before the
+* wordline opens the row.
 xwen0 act pre_e we_l wen_b vdd vss ctrl_nand3
 xwen1 wen_b wen vdd vss ctrl_inv wn=1.50u wp=4.00u plength=0.18u ; 32 driver gates, off in standby; 3 um at 0.13 leaked 28 nA
 xrds0 wlon we_lb rds_b vdd vss ctrl_nand2
@@ -84,7 +84,7 @@ xws0d ws0_b wsel0 vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.18u ; 16 write-mu
 xws1 wse a0 ws1_b vdd vss ctrl_nand2
 xws1d ws1_b wsel1 vdd vss ctrl_inv wn=1.00u wp=2.00u plength=0.18u
 xrs0 we_lb a0_b rs0 vdd vss ctrl_and2
-xrs0d rs0 isolate_b rsel0_b vdd vss ctrl_nand2 wn=0.60u wp=1.20u ; 16 read-mux gates, off ahead of sae
+xrs0d rs0 isolate_b rsel0_b vdd vss ctrl_nand2 wn=0.60u wp=1.20u ; 16 read-mux gates, off as sae fires
 xrs1 we_lb a0 rs1 vdd vss ctrl_and2
 xrs1d rs1 isolate_b rsel1_b vdd vss ctrl_nand2 wn=0.60u wp=1.20u
 

@@ -1,9 +1,9 @@
 .subckt alpzet_delay in sae isolate_b cut vdd vss
 * delay chain
 * The first stage sets the wordline cut and the second the isolation and sae, so each is trimmed
-* by its own length. At 0.30u on the second stage the first read after an idle split only 119 mV
-* at sf and 166 mV at tt in the sense bench (extracted cells), and at 0.40u it splits 197 mV and
-* 268 mV with the cut unchanged (no mismatch).
+* by its own length. With the sharp cut the wordline's pulse sets the split, and the second stage
+* went from 0.40u to 0.25u: the first read after an idle splits 258 mV at sf and 317 mV at tt
+* (means of 30 mismatch samples of the sense bench, extracted cells).
 xd1p n1 in vdd vdd sg13_lv_pmos w=0.30u l=0.20u ng=1
 xd1n n1 in vss vss sg13_lv_nmos w=0.15u l=0.20u ng=1
 xd2p n2 n1 vdd vdd sg13_lv_pmos w=0.30u l=0.25u ng=1
@@ -27,8 +27,8 @@ xi2n imid in vss vss sg13_lv_nmos w=0.30u l=0.13u ng=1
 
 * wordline cut
 * Taken after the first stage, because the cut passes five more gates to the wordline and the
-* bitline falls about 1.4 V/ns at ss. The wordline is below 10 % when sae fires, where a cut
-* from sae closed it 0.70 ns after sae at ss and the read bitline reached ground.
+* bitline falls about 1.4 V/ns at ss. A cut from sae closed the wordline 0.70 ns after sae at ss
+* and the read bitline reached ground.
 xc1p cut n1 vdd vdd sg13_lv_pmos w=1.20u l=0.18u ng=1   ; into the wordline enable's 2.4 um pull-down; off in standby
 xc1n cut n1 vss vss sg13_lv_nmos w=0.60u l=0.13u ng=1
 
