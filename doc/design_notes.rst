@@ -486,3 +486,13 @@ iterations at ss, which CI's CPU budget does not have. The single long nmos is b
 the function bench ran through at all five corners with every bit right (720 to 808 s of CPU a
 half, the decks run by hand on the netlists of ``signoff sim``). The stop at the clock's input buffer
 is the one met before (Function bench over the CPU budget), and its cause is still not known.
+
+Read-then-write figure under signoff's unit check
+-------------------------------------------------
+
+With the sharper cut, the highest ``wlen`` between a read's sense enable and the next edge fell to
+3.09 mV at fs, and signoff took the row ``read_then_write_no_wordline`` as not measured, because a
+figure at 3 % of its 100 mV bound looked to it like one printed without its unit prefix. The
+function bench prints the figure in millivolts from ``1e3`` times the measured volts, so the bench
+lists it in ``as_printed``, and the row is judged again (3.1 to 6.4 mV over the five corners in the
+CI run of 47642e0).
