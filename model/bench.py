@@ -30,7 +30,7 @@ def cell_half(folder, header, netlist):
     roles = cell_roles(netlist.read_text())
     coefficients = cell.kit_mismatch(cell_deck.kit_models(header.read_text()))
     steps = {role: cell.one_sigma(device, coefficients) for role, device in roles.items()}
-    cell_deck.simulate(folder, cell_deck.deck(header, netlist, roles, steps))
+    cell_deck.run_deck(folder, "model_cell", cell_deck.deck(header, netlist, roles, steps))
 
     # snm[supply] is (q0, q1) in volts, shift[supply][role, term] the change of each for a one-sigma step
     snm = {supply: lobes(folder, case_name(supply)) for supply in SUPPLIES}

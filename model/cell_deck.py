@@ -15,7 +15,8 @@ SWEEP_STEP = 2e-3
 INSTANCES = ("xforced_q", "xforced_qb")
 VECTORS = ("v(force)", "v(qb_read)", "v(q_read)")
 CORNER_LIB = re.compile(r"^\s*\.lib\s+\"?([^\s\"]+)\"?\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
-ERROR_LINE = re.compile(r"^\s*(error|warning from checkvalid)\b.*$", re.IGNORECASE | re.MULTILINE)
+ERROR_LINE = re.compile(r"^\s*(error|fatal|warning from checkvalid)\b.*$|^.*(simulation\(s\) aborted|timestep too small"
+                        r"|no such vector|no such variable).*$", re.IGNORECASE | re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -94,18 +95,24 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def simulate(folder, text, name="model_cell"):
+def run_deck(folder, name, text):
+    """Runs one deck in folder, and returns its log and the CPU seconds that ngspice took."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     log = folder / f"{name}.log"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
                               stdin=subprocess.DEVNULL)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = log.read_text(errors="replace")
     if done.returncode:
-        raise SimulationError(f"ngspice stopped with {done.returncode}, see {log}")
-    # ngspice exits 0 after a failed alter or write, so its log is read as well
-    check_log(log.read_text(errors="replace"), log)
+        found = [match.group(0).strip() for match in ERROR_LINE.finditer(output)]
+        raise SimulationError(f"{log}: ngspice stopped with {done.returncode}" + (f": {found[0]}" if found else ""))
+    # ngspice exits 0 after a failed alter, write, let or measure, so its log is read as well
+    check_log(output, log)
+    return output, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def lobes(folder, name):

@@ -2,8 +2,6 @@
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ if str(ROOT) not in sys.path:
 from benches.decks import runnable  # noqa: E402
 from model.budget import z_of  # noqa: E402
 from model.cell import TERMS, ModelError, kit_mismatch, one_sigma  # noqa: E402
-from model.cell_deck import kit_models  # noqa: E402
+from model.cell_deck import SimulationError, kit_models, run_deck  # noqa: E402
 from model.devices import NetlistError, alter_path, cell_roles, parse_subckt, subckt_body  # noqa: E402
 from model.margin import LogError, last_values  # noqa: E402
 
@@ -33,8 +31,6 @@ PROBE_LEVEL = 0.04
 LINEAR_LIMIT = 0.25
 NOISE_BAND_START = 1e3
 
-ERROR_LINE = re.compile(r"^\s*(error|fatal|warning from checkvalid)\b.*$|^.*(simulation\(s\) aborted|timestep too small"
-                        r"|no such vector|no such variable).*$", re.IGNORECASE | re.MULTILINE)
 CASE_LINE = re.compile(r"^case: (\S+)\s*$", re.MULTILINE)
 
 
@@ -117,30 +113,12 @@ def psp_path(instance, model, parameter):
     return f"@n.{instance}.n{model}[{parameter}]"
 
 
-def error_lines(text):
-    return [match.group(0).strip() for match in ERROR_LINE.finditer(text)]
-
-
 def simulate(folder, name, text):
     """Runs one deck in folder. Returns its log and the CPU seconds that ngspice took."""
-    folder = Path(folder)
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT,
-                              stdin=subprocess.DEVNULL)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    output = log.read_text(errors="replace")
-    found = error_lines(output)
-    if done.returncode:
-        raise SensingError(f"{log}: ngspice stopped with {done.returncode}" + (f": {found[0]}" if found else ""))
-    # ngspice exits 0 after a failed alter, let or measure, so the log is read as well
-    if found:
-        more = f" and {len(found) - 1} more" if len(found) > 1 else ""
-        raise SensingError(f"{log}: {found[0]}{more}")
-    return output, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    try:
+        return run_deck(folder, name, text)
+    except SimulationError as error:
+        raise SensingError(str(error)) from None
 
 
 def cases(text, names, where):
