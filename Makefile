@@ -2,12 +2,12 @@ PYTHON ?= python3
 # klayout.db is in the EDA python
 PYTHON_EXE ?= python3
 CONFIG := signoff/alpzet.toml
-BENCHES := snm write sense access leakage power function model
+BENCHES := snm write sense access leakage power function model bist bist_reset bist_flow
 GENERATED := spice/alpzet_array.sp benches/stimulus benches/array_leakage_state.inc benches/array_leakage_run.inc
 CROSSING_BENCHES := snm write sense access leakage
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
 
-.PHONY: all netlists layout plots check-generated pytest rules signoff test crossings slice clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
+.PHONY: all netlists layout plots check-generated pytest rules signoff test crossings slice bist flow clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
 
 # every bench once at the typical corner, side by side; each signoff sim keeps its own run folder
 all: netlists layout
@@ -28,8 +28,13 @@ layout:
 	$(PYTHON_EXE) layout/bitcell.py build/gds/alpzet_bitcell.gds
 	$(PYTHON_EXE) layout/array.py build/gds/alpzet_array.gds
 
+# the drawn cell and array, then the datasheet's curves, each script from its own signoff sim under build/plots/
 plots: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot.py
+	$(PYTHON) doc/plot_butterfly.py
+	$(PYTHON) doc/plot_snm_supply.py
+	$(PYTHON) doc/plot_z_supply.py
+	$(PYTHON) doc/plot_waveforms.py
 
 # the committed netlists must be exactly what their generators type out
 check-generated: netlists
@@ -75,6 +80,15 @@ $(CROSSING_BENCHES:%=crossing-%): crossing-%:
 # CPU time of ten clock cycles of the function bench at ss on one thread, and the projected run
 slice: netlists
 	$(PYTHON) benches/time_slice.py --corner ss
+
+# the march c- bench and the reset test in icarus, once each; logs in build/bist and build/bist_reset
+bist:
+	$(PYTHON) tb/run_bist.py bist
+	$(PYTHON) tb/run_bist.py bist_reset
+
+# the controller through the stock flow with its slacks at slow and fast; work in build/flow
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build

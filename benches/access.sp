@@ -24,6 +24,7 @@ else
   echo "precharge_to_wordline_ns = $&precharge_to_wordline_ns"
   if rails = 0
     echo "access_ns = $&access_ns"
+    echo "dout_hold_ns = $&dout_hold_ns"
   else
     echo "error: $&rails outputs were not at the opposite rail before a measured read"
   end

@@ -263,13 +263,15 @@ def access_saves(cycles):
 
 
 def access_run(cycles):
-    """Times CLK to the slowest DOUT on the two measured reads, each from the opposite rail, and takes the
-    bitline, write-path and wordline extremes of every access."""
+    """Times CLK to the slowest DOUT and to the earliest DOUT change on the two measured reads, each from the
+    opposite rail, and takes the bitline, write-path and wordline extremes of every access."""
     stop = edge_ns(len(cycles))
     measures = Measures()
     measures.add("supply", f"find v(vdd) at={FIRST_EDGE_NS - 1:g}n")
-    measures.lines += ["let half = 0.5 * supply", "let low_level = 0.1 * supply", "let access_ns = 0", "let rails = 0"]
+    measures.lines += ["let half = 0.5 * supply", "let low_level = 0.1 * supply", "let high_level = 0.9 * supply",
+                       "let access_ns = 0", "let dout_hold_ns = 1e9", "let rails = 0"]
 
+    # DOUT changes only on a read, so its hold after CLK is the earliest of these reads leaving its rail by 10 %
     for cycle, edge in ((3, "fall"), (4, "rise")):
         start = edge_ns(cycle)
         before = start - SAMPLE_BEFORE_EDGE_NS
@@ -282,6 +284,10 @@ def access_run(cycles):
             measures.add(f"out{cycle}_b{bit}", f"when v(dout{bit})=$&half {edge}=1 from={start:g}n")
             measures.lines.append(f"let delay = (out{cycle}_b{bit} - clk{cycle}) * 1e9")
             measures.worst("access_ns", "delay", "gt")
+            level = "high_level" if edge == "fall" else "low_level"
+            measures.add(f"left{cycle}_b{bit}", f"when v(dout{bit})=$&{level} {edge}=1 from={start:g}n")
+            measures.lines.append(f"let delay = (left{cycle}_b{bit} - clk{cycle}) * 1e9")
+            measures.worst("dout_hold_ns", "delay", "lt")
 
     # bitline window of the falling read
     _, word, _, _ = cycles[3]
