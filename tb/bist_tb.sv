@@ -18,11 +18,22 @@ module bist_tb;
 
     alpzet_bist bist (.clk, .rst_n, .start, .done, .fail, .CE, .WE, .ADDR, .DIN, .DOUT);
 
-    // separate pin nets, so that a force on the macro's inputs leaves the controller's outputs alone
-    wire       pin_ce = CE;
-    wire       pin_we = WE;
-    wire [4:0] pin_addr = ADDR;
-    wire [7:0] pin_din = DIN;
+    // controller outputs reach the pins 1 ns after CLK, after the macro's 0.4 ns hold and well before its 0.8 ns setup
+    real       pin_delay = 1.0;
+    wire       routed_ce, routed_we;
+    wire [4:0] routed_addr;
+    wire [7:0] routed_din;
+
+    assign #(pin_delay) routed_ce = CE;
+    assign #(pin_delay) routed_we = WE;
+    assign #(pin_delay) routed_addr = ADDR;
+    assign #(pin_delay) routed_din = DIN;
+
+    // separate pin nets, so that a force on the macro's inputs leaves the routed nets alone
+    wire       pin_ce = routed_ce;
+    wire       pin_we = routed_we;
+    wire [4:0] pin_addr = routed_addr;
+    wire [7:0] pin_din = routed_din;
 
     alpzet macro (.CLK(clk), .CE(pin_ce), .WE(pin_we), .ADDR(pin_addr), .DIN(pin_din), .DOUT);
 
@@ -31,11 +42,11 @@ module bist_tb;
     // faulty pin values; icarus evaluates a forced expression only once, so each force takes a whole net
 
     logic open_value;
-    wire [4:0] addr_decoded = (bist.ADDR == 5'd12) ? 5'd13 : bist.ADDR;
-    wire       din_and = bist.DIN[0] & bist.DIN[1];
-    wire       din_or = bist.DIN[0] | bist.DIN[1];
-    wire [7:0] din_bridged_and = {bist.DIN[7:2], din_and, din_and};
-    wire [7:0] din_bridged_or = {bist.DIN[7:2], din_or, din_or};
+    wire [4:0] addr_decoded = (routed_addr == 5'd12) ? 5'd13 : routed_addr;
+    wire       din_and = routed_din[0] & routed_din[1];
+    wire       din_or = routed_din[0] | routed_din[1];
+    wire [7:0] din_bridged_and = {routed_din[7:2], din_and, din_and};
+    wire [7:0] din_bridged_or = {routed_din[7:2], din_or, din_or};
     wire       dout_and = macro.read_data[3] & macro.read_data[4];
     wire       dout_or = macro.read_data[6] | macro.read_data[7];
     wire [7:0] dout_bridged_and = {macro.read_data[7:5], dout_and, dout_and, macro.read_data[2:0]};
@@ -228,6 +239,9 @@ module bist_tb;
     int  case_errors = 0;
     int  detected = 0;
     int  listed_misses = 0;
+    int  timing_caught = 0;
+    int  expected_violations = 0;
+    int  expected_unknown_compares = 0;
 
     task automatic clear_model();
         for (int w = 0; w < 32; w++) macro.storage[w] = 8'bx;
@@ -244,11 +258,16 @@ module bist_tb;
         @(negedge clk);
     endtask
 
-    task automatic run_case(string name, bit expect_fail, string miss_reason = "", bit with_reset = 1);
+    task automatic run_case(string name, bit expect_fail, string miss_reason = "", bit with_reset = 1,
+                            bit expect_violations = 0);
         string outcome;
         string expected;
         string verdict;
         string note;
+        string timing;
+        int    violations;
+        int    case_unknown_compares;
+        int    violations_before = macro.timing_violations;
         bit    finished = 0;
         bit    cleared;
         int    start_cycle;
@@ -287,19 +306,30 @@ module bist_tb;
         // an operation after done is counted by the scoreboard
         repeat (4) @(posedge clk);
         watching = 0;
+        violations = macro.timing_violations - violations_before;
+        case_unknown_compares = unknown_compares - unknown_before;
 
+        // an unknown dout leaves fail low in simulation, so a march that compared one has no known result
         if (!finished) begin
             outcome = "hung";
         end else if (fail === 1'b1) begin
             outcome = "high";
-        end else if (fail === 1'b0) begin
+        end else if (fail === 1'b0 && case_unknown_compares == 0) begin
             outcome = "low";
         end else begin
             outcome = "unknown";
         end
 
-        expected = expect_fail ? "high" : "low";
-        verdict = (outcome == expected) ? "ok" : "ERROR";
+        if (expect_violations) begin
+            expected = "unknown";
+        end else begin
+            expected = expect_fail ? "high" : "low";
+        end
+        verdict = (outcome == expected && (violations > 0) == expect_violations) ? "ok" : "ERROR";
+        timing = "";
+        if (expect_violations || violations > 0) begin
+            timing = $sformatf("  timing violations %0d unknown compares %0d", violations, case_unknown_compares);
+        end
         note = "";
         if (miss_reason != "") begin
             note = {"  listed miss: ", miss_reason};
@@ -318,13 +348,21 @@ module bist_tb;
         cases++;
         if (verdict != "ok") begin
             case_errors++;
+        end else if (expect_violations) begin
+            timing_caught++;
         end else if (expect_fail) begin
             detected++;
         end else if (miss_reason != "") begin
             listed_misses++;
         end
 
-        $display("case %-28s expect %-4s fail %-7s %s%s", name, expected, outcome, verdict, note);
+        // the spoiled accesses of a timing case are its result, not errors
+        if (expect_violations) begin
+            expected_violations += violations;
+            expected_unknown_compares += case_unknown_compares;
+        end
+
+        $display("case %-28s expect %-7s fail %-7s %s%s%s", name, expected, outcome, verdict, timing, note);
         if (operations != OPERATIONS) begin
             sequence_mismatches += (operations > OPERATIONS) ? 0 : OPERATIONS - operations;
             $display("note: %s issued %0d operations", name, operations);
@@ -359,6 +397,13 @@ module bist_tb;
         victim_value = value;
         name = $sformatf("coupling_w%0d%s_to_w%0d_%0d", aggressor, transition, victim, value);
         storage_case(name, COUPLING, 1);
+    endtask
+
+    task automatic timing_case(string name, real delay);
+        clear_model();
+        pin_delay = delay;
+        run_case(name, 0, "", 1, 1);
+        pin_delay = 1.0;
     endtask
 
     initial begin
@@ -455,12 +500,20 @@ module bist_tb;
             open_held = 0;
         end
 
+        // inputs late into the setup window and early out of the hold window
+        timing_case("late_inputs_9500ps", 9.5);
+        timing_case("early_inputs_200ps", 0.2);
+
+        unknown_compares -= expected_unknown_compares;
         $display("sequence_mismatches = %0d", sequence_mismatches);
         $display("unknown_compares = %0d", unknown_compares);
+        $display("timing_violations = %0d", macro.timing_violations - expected_violations);
         $display("cases = %0d", cases);
         $display("detected = %0d", detected);
         $display("listed_misses = %0d", listed_misses);
-        $display("errors = %0d", case_errors + sequence_mismatches + unknown_compares);
+        $display("timing_caught = %0d", timing_caught);
+        $display("errors = %0d", case_errors + sequence_mismatches + unknown_compares
+                                 + macro.timing_violations - expected_violations);
         $finish(0);
     end
 

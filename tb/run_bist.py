@@ -15,12 +15,23 @@ SOURCES = {
 }
 
 CASE = re.compile(
-    r"^case (?P<name>\S+)\s+expect (?P<expected>high|low)\s+fail (?P<result>high|low|unknown|hung)"
-    r"\s+(?P<verdict>ok|ERROR)(?:\s+listed miss: (?P<reason>\S.*))?$"
+    r"^case (?P<name>\S+)\s+expect (?P<expected>high|low|unknown)"
+    r"\s+fail (?P<result>high|low|unknown|hung)\s+(?P<verdict>ok|ERROR)"
+    r"(?:\s+timing violations (?P<violations>\d+) unknown compares (?P<unknown>\d+))?"
+    r"(?:\s+listed miss: (?P<reason>\S.*))?$"
 )
 FIGURE = re.compile(r"^(?P<name>[a-z_]+) = (?P<value>-?\d+)$")
 
-BIST_FIGURES = ["sequence_mismatches", "unknown_compares", "cases", "detected", "listed_misses", "errors"]
+BIST_FIGURES = [
+    "sequence_mismatches",
+    "unknown_compares",
+    "timing_violations",
+    "cases",
+    "detected",
+    "listed_misses",
+    "timing_caught",
+    "errors",
+]
 RESET_FIGURES = ["unknown_before_reset", "samples", "unknown_outputs"]
 
 
@@ -54,6 +65,17 @@ def check_lines(lines, allowed):
             raise BenchError(f"unparsed line: {line}")
 
 
+def check_timing(case):
+    if case["expected"] == "unknown":
+        if case["violations"] is None:
+            raise BenchError(f"no timing figures for a timing case: {case.group(0)}")
+        spoiled = int(case["violations"]) > 0 and int(case["unknown"]) > 0
+        if case["verdict"] == "ok" and not spoiled:
+            raise BenchError(f"a timing case passed without violations and unknown compares: {case.group(0)}")
+    elif case["violations"] is not None and int(case["violations"]) > 0 and case["verdict"] == "ok":
+        raise BenchError(f"a case with timing violations passed: {case.group(0)}")
+
+
 def parse_bist(text):
     lines = text.splitlines()
     check_lines(lines, [CASE, FIGURE])
@@ -76,14 +98,27 @@ def parse_bist(text):
     for case in cases:
         if case["result"] != case["expected"] and case["verdict"] == "ok":
             raise BenchError(f"a result against its expectation passed: {case.group(0)}")
+        check_timing(case)
 
     case_errors = sum(case["verdict"] == "ERROR" for case in cases)
     detected = sum(case["verdict"] == "ok" and case["expected"] == "high" for case in cases)
     misses = sum(case["verdict"] == "ok" and case["reason"] is not None for case in cases)
+    caught = sum(case["verdict"] == "ok" and case["expected"] == "unknown" for case in cases)
     if detected != figures["detected"] or misses != figures["listed_misses"]:
         raise BenchError("detected or listed_misses disagrees with the case lines")
+    if caught != figures["timing_caught"]:
+        raise BenchError("timing_caught disagrees with the case lines")
 
-    errors = case_errors + figures["sequence_mismatches"] + figures["unknown_compares"]
+    # violations outside the timing cases are errors, and some may fall between cases
+    unexpected = sum(int(case["violations"] or 0) for case in cases if case["expected"] != "unknown")
+    if figures["timing_violations"] < unexpected:
+        raise BenchError(
+            f"timing_violations = {figures['timing_violations']} against {unexpected} on the case lines"
+        )
+
+    errors = case_errors + sum(
+        figures[name] for name in ("sequence_mismatches", "unknown_compares", "timing_violations")
+    )
     if errors != figures["errors"]:
         raise BenchError(f"errors = {figures['errors']} against {errors} from the lines")
 

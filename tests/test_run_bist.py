@@ -21,11 +21,14 @@ case stuck_at_0_w7_b2             expect high fail high    ok
 note: the scoreboard saw nothing wrong
 case retention_w13_b6             expect low  fail low     ok  listed miss: March C- has no wait element
 case dout3_dout4_and              expect high fail low     ERROR
+case late_inputs_9500ps           expect unknown fail unknown ok  timing violations 2804 unknown compares 640
 sequence_mismatches = 2
 unknown_compares = 0
-cases = 4
+timing_violations = 0
+cases = 5
 detected = 1
 listed_misses = 1
+timing_caught = 1
 errors = 3
 """
 
@@ -39,7 +42,7 @@ unknown_outputs = 0
 def test_bist_output_is_read():
     report = run_bist.parse_bist(BIST_OUTPUT)
     assert report[-1] == "errors = 3"
-    assert sum(line.startswith("case ") for line in report) == 4
+    assert sum(line.startswith("case ") for line in report) == 5
 
 
 @pytest.mark.parametrize(
@@ -50,12 +53,24 @@ def test_bist_output_is_read():
         ("errors = 3", "errors = 0"),
         ("expect high fail high    ok", "expect high fail hi      ok"),
         ("case clean                        expect low  fail low     ok\n", ""),
-        ("cases = 4", "cases = 5"),
+        ("cases = 5", "cases = 6"),
         ("detected = 1", "detected = 2"),
         ("listed_misses = 1\n", "listed_misses = 1\nlisted_misses = 1\n"),
         ("expect high fail low     ERROR", "expect high fail low     ok"),
         ("note: the scoreboard saw nothing wrong", "vvp: stack overflow"),
         ("sequence_mismatches = 2\n", "sequence_mismatches = 2\nmutants = 1\n"),
+        ("timing_violations = 0\n", ""),
+        ("timing_caught = 1", "timing_caught = 0"),
+        ("  timing violations 2804 unknown compares 640", ""),
+        ("timing violations 2804 unknown compares 640", "timing violations 0 unknown compares 640"),
+        ("timing violations 2804 unknown compares 640", "timing violations 2804 unknown compares 0"),
+        ("timing violations 2804 unknown compares 640", "timing violations 2804 unknown compares many"),
+        ("fail unknown ok", "fail low     ok"),
+        (
+            "expect low  fail low     ok  listed",
+            "expect low  fail low     ok  timing violations 3 unknown compares 0  listed",
+        ),
+        ("timing_violations = 0", "timing_violations = 5"),
     ],
     ids=[
         "errors_missing",
@@ -69,12 +84,32 @@ def test_bist_output_is_read():
         "error_called_ok",
         "stray_line",
         "unknown_figure",
+        "timing_figure_missing",
+        "timing_caught_disagrees",
+        "timing_case_without_figures",
+        "timing_case_without_violations",
+        "timing_case_without_unknown_compares",
+        "timing_figures_garbled",
+        "timing_case_known_result",
+        "violation_in_plain_case_passed",
+        "timing_violations_not_in_errors",
     ],
 )
 def test_bad_bist_output_fails(old, new):
     assert old in BIST_OUTPUT
     with pytest.raises(run_bist.BenchError):
         run_bist.parse_bist(BIST_OUTPUT.replace(old, new))
+
+
+def test_violations_outside_timing_cases_are_errors():
+    text = BIST_OUTPUT.replace(
+        "case clean                        expect low  fail low     ok",
+        "case clean                        expect low  fail low     ERROR  timing violations 3 unknown compares 0",
+    )
+    text = text.replace("timing_violations = 0", "timing_violations = 3").replace("errors = 3", "errors = 7")
+    assert run_bist.parse_bist(text)[-1] == "errors = 7"
+    with pytest.raises(run_bist.BenchError):
+        run_bist.parse_bist(text.replace("timing_violations = 3", "timing_violations = 2"))
 
 
 def test_empty_bist_output_fails():
@@ -137,6 +172,17 @@ def test_compile_failure_fails(tmp_path):
 def test_clean_copy_has_no_errors(tmp_path):
     script = copy_sources(tmp_path)
     assert errors_of(run_script(script, "bist", tmp_path)) == 0
+
+
+def test_pins_changing_at_the_edge_are_caught(tmp_path):
+    script = copy_sources(tmp_path)
+    bench = tmp_path / "tb" / "bist_tb.sv"
+    text = bench.read_text()
+    assert "real       pin_delay = 1.0;" in text
+    bench.write_text(text.replace("real       pin_delay = 1.0;", "real       pin_delay = 0.0;"))
+    result = run_script(script, "bist", tmp_path)
+    assert "expect low     fail unknown ERROR" in result.stdout, result.stdout + result.stderr
+    assert errors_of(result) > 0
 
 
 def test_planted_fault_is_caught(tmp_path):
