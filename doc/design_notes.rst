@@ -496,3 +496,16 @@ figure at 3 % of its 100 mV bound looked to it like one printed without its unit
 function bench prints the figure in millivolts from ``1e3`` times the measured volts, so the bench
 lists it in ``as_printed``, and the row is judged again (3.1 to 6.4 mV over the five corners in the
 CI run of 47642e0).
+
+DOUT hold in the controller's SDC
+---------------------------------
+
+The controller's first SDC gave DOUT a minimum input delay of 1.0 ns, taken under the fastest
+access in CI (1.395 ns at ff, 1.08 V). Access is timed where DOUT crosses half the supply at 1.08 V,
+but a register that samples DOUT sees it change as soon as it leaves its rail, and that happens
+earliest at the fast corner's own 1.32 V and -20 C. There the access bench, which now prints the
+earliest change as ``dout_hold_ns``, gave 0.844 ns against 0.939 ns of access (``signoff sim
+signoff/alpzet.toml access --corner ff --at vdd=1.32 --at temp=-20`` on commit 9ec4048), so the
+1.0 ns in the SDC would have let the flow pass a hold path that the macro breaks. The datasheet now
+gives DOUT held 0.7 ns after CLK, and both the SDC and the Verilog model's ``DOUT_CHANGE_NS`` use
+that figure.

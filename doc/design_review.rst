@@ -170,8 +170,9 @@ Second review
      - Setup and hold are stated in the datasheet (0.8 ns and 0.4 ns at the pins). Each latch
        input passes two slow stages, so the data reaches the pass gate after the latch has closed.
      - Function bench: every input is valid only in that window and inverted outside it, at every
-       corner. The self-test controller must meet the same figures (its rule is in
-       ``signoff/pending`` until it is built).
+       corner. The self-test controller's SDC sets output delays of 0.8 ns (setup) and -0.4 ns
+       (hold) on CE, WE, ADDR and DIN, so the rows ``bist_setup_slow``, ``bist_hold_slow``,
+       ``bist_setup_fast`` and ``bist_hold_fast`` of the stock flow's slacks hold it to the window.
    * - S2
      - high
      - After a read, SAE has already cut WLEN, so a latch condition on WLEN would reopen the latches
@@ -185,7 +186,9 @@ Second review
      - A March C- test on solid backgrounds cannot see two data bits shorted together.
      - The controller must repeat the March sequence on the backgrounds 0x55, 0x33 and 0x0F and
        their complements, and its memory model must hold a bit-to-bit short as a test case.
-     - Not built yet: the rule is in the ``bist_bench`` row of ``signoff/pending``.
+     - ``bist_bench`` row: the bench bridges DIN[0] to DIN[1] (once as a wired AND, once as a
+       wired OR) and two pairs of neighbouring sense outputs (DOUT[3] with DOUT[4] as an AND,
+       DOUT[6] with DOUT[7] as an OR), and the controller fails each of them.
 
 Review of the first cut
 -----------------------

@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plotting import ROOT, PlotError, commit, main, netlist_kind, plt, run_folder, save, simulate  # noqa: E402
+from plotting import ROOT, PlotError, commit, main, netlist_kind, plt, run_folder, save, simulate, temperature  # noqa: E402
 
-from model.snm import SQRT2, butterfly, check_supply, largest_square, rotated, sweep  # noqa: E402
+from model.snm import SQRT2, butterfly, largest_square, overlap  # noqa: E402
 
 # this script draws doc/alpzet_butterfly.png
 OUTPUT = ROOT / "doc" / "alpzet_butterfly.png"
@@ -19,18 +19,7 @@ MATCH_TOLERANCE = 0.5e-3
 
 def square(q_forced, qb_read, qb_forced, q_read, lobe, side):
     """Lower-left corner of the lobe's largest square, found where the two curves lie furthest apart."""
-    q_forced, qb_read = sweep(q_forced, qb_read, "v(q)", "v(qb)")
-    qb_forced, q_read = sweep(qb_forced, q_read, "v(qb)", "v(q)")
-    check_supply(q_forced, qb_read, qb_forced, q_read)
-    across_a, along_a = rotated(q_forced, qb_read, "v(qb)")
-    across_b, along_b = rotated(q_read, qb_forced, "v(q)")
-
-    low = max(across_a[0], across_b[0])
-    high = min(across_a[-1], across_b[-1])
-    across = np.union1d(across_a, across_b)
-    across = across[(across >= low) & (across <= high)]
-    on_a = np.interp(across, across_a, along_a)
-    on_b = np.interp(across, across_b, along_b)
+    across, on_a, on_b = overlap(q_forced, qb_read, qb_forced, q_read)
     separation = on_a - on_b
     index = int(np.argmax(separation if lobe == "q0" else -separation))
 
@@ -56,7 +45,7 @@ def panel(axes, folder, corner):
                                  label=label))
     axes.plot([], [], " ", label=f"Q = {other[1]} lobe {1e3 * sides[other]:.1f} mV")
 
-    axes.set_title(f"{corner}, VDD = {SUPPLY:g} V, 27 \u00b0C")
+    axes.set_title(f"{corner}, VDD = {SUPPLY:g} V, {temperature(folder):g} \u00b0C")
     axes.set_xlabel("V(Q) (V)")
     axes.set_ylabel("V(QB) (V)")
     axes.set_xlim(0, SUPPLY)

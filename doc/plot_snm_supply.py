@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plotting import ROOT, commit, main, netlist_kind, plt, run_folder, save, simulate  # noqa: E402
+from plotting import ROOT, commit, main, netlist_kind, plt, run_folder, save, simulate, temperature  # noqa: E402
 
 from model.cell import fit_line  # noqa: E402
 from model.snm import butterfly, largest_square  # noqa: E402
@@ -48,13 +48,15 @@ def draw():
               f" fit {1e3 * line[at_check]:.2f} mV; largest gap to the fit {1e3 * np.max(np.abs(snm - line)):.2f} mV")
 
         colour = COLOURS[corner]
-        axes.plot(supplies, 1e3 * snm, "o-", color=colour, markersize=3.5, label=f"{corner}, snm bench")
+        degrees = temperature(run_folder(out, "snm", corner, SUPPLIES[0]))
+        axes.plot(supplies, 1e3 * snm, "o-", color=colour, markersize=3.5,
+                  label=f"{corner}, {degrees:g} \u00b0C, snm bench")
         axes.plot(supplies, 1e3 * line, "--", color=colour, linewidth=1.0,
                   label=f"{corner}, model line through 0.9 and 1.32 V: \u03b1 = {alpha:.4f}, \u03b2 = {1e3 * beta:.1f} mV")
 
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("read SNM, smaller lobe (mV)")
-    axes.set_title(f"Read SNM of the {kind} bit cell against supply, 27 \u00b0C")
+    axes.set_title(f"Read SNM of the {kind} bit cell against supply")
     axes.set_xlim(SUPPLIES[0] - 0.02, SUPPLIES[-1] + 0.02)
     axes.legend(loc="upper left")
 

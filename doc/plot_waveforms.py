@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plotting import ROOT, PlotError, commit, main, netlist_kind, plt, run_folder, save, simulate  # noqa: E402
+from plotting import ROOT, PlotError, commit, main, netlist_kind, plt, run_folder, save, simulate, temperature  # noqa: E402
 
 from benches.make_stimulus import PERIOD_NS, access_cycles, edge_ns  # noqa: E402
 from model.cell_deck import check_log  # noqa: E402
@@ -173,7 +173,8 @@ def draw():
          (f"BLB{write_column}", trace(f"xdut.blb{write_column}"), "tab:red", "--")],
         [("Q", q, "tab:blue", "-"), ("QB", qb, "tab:red", "--")],
     ], f"write of {write_data} to word {write_word}, bit {write_bit} (row {write_row}, column {write_column})")
-    figure.suptitle(f"Access bench, {CORNER}, VDD = {SUPPLY:g} V, 27 \u00b0C, {kind} array", fontsize=8)
+    figure.suptitle(f"Access bench, {CORNER}, VDD = {SUPPLY:g} V, {temperature(source):g} \u00b0C, {kind} array",
+                    fontsize=8)
 
     description = (f"Read and write waveforms of the alpzet macro ({kind} array) at {CORNER}, {SUPPLY:g} V, "
                    f"from the access bench's deck; drawn by doc/plot_waveforms.py")

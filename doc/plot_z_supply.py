@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plotting import ROOT, PlotError, commit, main, netlist_kind, plt, run_folder, save, simulate  # noqa: E402
+from plotting import ROOT, PlotError, commit, main, netlist_kind, plt, run_folder, save, simulate, temperature  # noqa: E402
 
 from model.bench import BITS, FIT_SUPPLIES, LOBES  # noqa: E402
 from model.budget import z_for_bits  # noqa: E402
@@ -86,7 +86,7 @@ def draw():
                   arrowprops={"arrowstyle": "-", "linewidth": 0.6})
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("Z = SNM / sigma")
-    axes.set_title(f"Read stability of the {kind} bit cell at {CORNER}, 27 \u00b0C, error model")
+    axes.set_title(f"Read stability of the {kind} bit cell at {CORNER}, {temperature(folder):g} \u00b0C, error model")
     axes.set_xlim(supplies[0], supplies[-1])
     axes.set_ylim(0, None)
     axes.legend(loc="lower right")

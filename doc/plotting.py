@@ -84,6 +84,16 @@ def run_folder(out, bench, corner, supply=None):
     return folder
 
 
+def temperature(folder):
+    """Temperature of the decks in a run folder, which every deck there must agree on."""
+    decks = [path for path in Path(folder).rglob("*") if path.suffix in (".sp", ".spice")]
+    found = {float(value) for deck in decks
+             for value in re.findall(r"^\.temp\s+(\S+)", deck.read_text(errors="replace"), re.MULTILINE)}
+    if len(found) != 1:
+        raise PlotError(f"{folder}: {len(found)} temperatures in its decks, one expected")
+    return found.pop()
+
+
 def suffix_value(name):
     try:
         return round(float(name.rsplit("_", 1)[1]), 6)

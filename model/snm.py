@@ -28,6 +28,12 @@ def largest_square(q_forced, qb_read, qb_forced, q_read):
     Without a metastable crossing only one state holds, and its eye is taken
     over the whole overlap of the two curves.
     """
+    across, along_a, along_b = overlap(q_forced, qb_read, qb_forced, q_read)
+    return lobes(across, along_a - along_b)
+
+
+def overlap(q_forced, qb_read, qb_forced, q_read):
+    """Both curves along the 45-degree axis over their common span, as (across, along_a, along_b)."""
     q_forced, qb_read = sweep(q_forced, qb_read, "v(q)", "v(qb)")
     qb_forced, q_read = sweep(qb_forced, q_read, "v(qb)", "v(q)")
     check_supply(q_forced, qb_read, qb_forced, q_read)
@@ -41,8 +47,7 @@ def largest_square(q_forced, qb_read, qb_forced, q_read):
 
     across = np.union1d(across_a, across_b)
     across = across[(across >= low) & (across <= high)]
-    separation = np.interp(across, across_a, along_a) - np.interp(across, across_b, along_b)
-    return lobes(across, separation)
+    return across, np.interp(across, across_a, along_a), np.interp(across, across_b, along_b)
 
 
 def sweep(forced, read, forced_name, read_name):
