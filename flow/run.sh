@@ -15,8 +15,9 @@ fail() {
 rm -rf "$work"
 mkdir -p "$work/sta"
 
-# stock flow from synthesis to the routed design with its filler cells
-if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 route \
+# stock flow from synthesis to the routed design with its filler cells; a parallel make above this
+# script would hand down its job server, under which the flow stopped with no rule for 2_1_floorplan.sdc
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=1 route \
         >"$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     fail "the flow stopped (log in $work/flow.log)"
