@@ -6,6 +6,9 @@ It holds 32 words of 8 bits on 16 rows and 16 columns, and one rising clock edge
 one write at 100 MHz. The bit cell and the 16 x 16 array are drawn by klayout.db scripts under the
 kit's ordinary logic rules and signed off for DRC, LVS and extraction. The periphery is hand-written
 transistor netlists, and the whole macro is simulated in ngspice with the extracted cell and array.
+A March C- self-test controller in SystemVerilog goes through the kit's stock OpenROAD flow, and a
+behavioural Verilog model of the macro, which the controller's testbench runs against, ships as the
+macro's view for system simulation.
 
 ```
             CLK CE WE ADDR[4:0] DIN[7:0]
@@ -30,15 +33,19 @@ transistor netlists, and the whole macro is simulated in ngspice with the extrac
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 on commit 47642e0 (`.ci/run` on a clean
+Every figure below comes from the CI run of 2026-12-26 on commit 5f1057e (`.ci/run` on a clean
 clone with an empty HOME, held to two cores with `taskset -c 0,1`, which ran `signoff run` on both
 configurations; its `spec/table.md`, `values.csv` and run logs). The bit cell and the array are the
 extracted layouts (capacitance only) in every bench, and the periphery blocks (row decoder, column
 mux, write driver, sense amplifier, delay and control) are their schematics, with an estimated wire
 capacitance on every line that leaves its block. signoff marks a row "met on the schematic" when
 any block of its bench is a schematic. The model rows come from the error model (`model/bench.py`),
-which simulates the extracted cell and the sense path at each corner. Both verdicts were SIGNOFF
-OPEN, open only on the rows of signoff/pending.
+which simulates the extracted cell and the sense path at each corner. The self-test rows come from
+Icarus (the controller's RTL against the Verilog model) and from the stock OpenROAD flow, routed and
+timed at the slow and fast standard-cell corners. The run ended SIGNOFF PASS on
+signoff/alpzet.toml and SIGNOFF OPEN on signoff/alpzet_core.toml, open only on its four rule rows in
+signoff/pending. The figures of the results, corner and model tables below were read from this run's
+logs and equal those of the CI run of 47642e0 at the precision printed.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -68,14 +75,21 @@ OPEN, open only on the rows of signoff/pending.
 | alpzet_core: array_leakage, array_leakage_budget (project row, at most 5.7) | at most 10 nA a bit | 5.019 nA a bit | ff, 1.32 V, 110 C | extracted array | met |
 | alpzet_core: drc, lvs, pex | zero errors, match | 0 errors, both cells match | | both layouts | passed |
 | LU.b and wide-line spacing (`make rules`) | 20 um, 0 violations | 1.397 um, 0 violations | | both layouts | met, see below |
-| bist_bench and the eight other bist rows | | not measured | | | the self-test controller is not built yet |
+| bist_bench | 0 errors | 0 errors over 26 cases | | Icarus, RTL against the Verilog model | met |
+| bist_reset | 0 unknown outputs | 0 of 92 samples | | Icarus, RTL | met |
+| bist_route | 0 violations | 0 | | stock OpenROAD flow | met |
+| bist_setup_slow, bist_hold_slow | at least 0 ns | 4.881 ns, 0.309 ns | slow, 1.08 V, 125 C | routed, extracted wires | met |
+| bist_setup_fast, bist_hold_fast | at least 0 ns | 5.558 ns, 0.128 ns | fast, 1.32 V, -40 C | routed, extracted wires | met |
+| bist_derate, bist_period | at least 5 %, at most 10 ns | 5 %, 10 ns | | the flow's SDC | met |
 
 The planted faults were each caught in the same run: the narrow write-driver footer fails
 write_margin, the pull-up contact left out of the drawn cell fails LVS, and the bit cell's pull-down
 drawn and netlisted at 0.20 um fails read_snm (146.1 mV at fs, against 183.2 mV without it). The
 same pull-down moves the model's VMIN at ss from 0.338 V to 0.013 V, in a run of the model bench on
 a patched copy outside CI (design notes, Error model, where the direction is explained). The logic
-fault comes with the self-test controller.
+fault, a word counter of the self-test controller that counts up in the descending elements, fails
+bist_bench with 28,990 errors, all from the bench's sequence check, since a clean model still passes
+its march.
 
 The four rule rows of signoff/alpzet_core.toml stand in signoff/pending with a reason that starts
 with "tool:". signoff voids a command bench that never reads the netlist it writes, and
@@ -197,11 +211,12 @@ marker and relaxed rules.
 ## Run times
 
 CI is `.ci/run` on a clean clone with an empty HOME. Its test command is `make test`: generator
-check, 221 Python tests, `make rules` and both `signoff run` at the same time. The shell's `times`
-gives the CPU of everything the test command ran. The run of 47642e0 was held to two cores (`taskset
--c 0,1 .ci/run`), the machine's nominal size, with nothing else on those two cores (benches of the
-crossings ran on the other six cores for its first 15 minutes). It passed (exit 0) with SIGNOFF OPEN
-on both configurations, open only on the rows of signoff/pending.
+check, 257 Python tests, `make rules` and both `signoff run` at the same time. The shell's `times`
+gives the CPU of everything the test command ran. The run of 5f1057e was held to two cores (`taskset
+-c 0,1 .ci/run`), the machine's nominal size, with nothing else on those two cores (a clean clone's
+`make`, held to four other cores, ran beside it for its first 20 minutes). It passed (exit 0)
+with SIGNOFF PASS on signoff/alpzet.toml and SIGNOFF OPEN on signoff/alpzet_core.toml, open only on
+the rows of signoff/pending.
 
 | Commit | Date | Cores | Wall | CPU (user + system) |
 |---|---|---|---|---|
@@ -210,6 +225,7 @@ on both configurations, open only on the rows of signoff/pending.
 | 92e158a | 2026-12-26 | 8 | 1,615 s | 200.1 min |
 | d955501 | 2026-12-26 | 8 | 1,501 s | 190.3 min |
 | 47642e0 | 2026-12-26 | 2 | 5,703 s (95.1 min) | 189.5 min |
+| 5f1057e | 2026-12-26 | 2 | 8,467 s (141.1 min) | 281.1 min |
 
 CI must stay under 200 CPU-min, and held to two cores it must end within 105 min, inside CI's 120.
 The runs of f7bab70 and 92e158a simulated the same circuits and gave the same figures to every
@@ -221,6 +237,15 @@ a minute), the six mismatch samples of the leakage bench and the planted cell fa
 d955501 on eight cores, a difference inside the machine's spread. The CPU of each configuration
 alone was not measured.
 
+The run of 5f1057e missed both budgets, with 281.1 CPU-min (279.9 user, 1.2 system) and 141.1 min
+held to two cores. It simulated the same circuits as 47642e0, and its new benches (the flow's 110 s,
+the Icarus benches' few seconds and the Icarus bench's four runs in pytest) add about 2.2 CPU-min.
+The rest is the speed of the machine it ran on. The access deck at ss took 183 s there on a core
+of its own while CI ran on two others, against the 119 s of the table below, and each half of the function bench took
+about 17.6 CPU-min (read from ps during the run) against 12 to 13.5. The 189.5 CPU-min of 47642e0
+and the 2.2 added come to 191.7, an estimate and not a run. CI was not run again on a faster
+machine, so the budget stands unmet as measured.
+
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
 | function | 5 corners, two halves each | 720 to 808 s a half | by hand on the netlists of `signoff sim` of commit b4c7df9 with the slow inverters of 47642e0, ten runs at once on eight cores |
@@ -231,6 +256,9 @@ alone was not measured.
 | model | 6 (each corner at 1.08 V, and ss again for the VMIN row) | 5 s for the cell and 52 to 58 s for sensing | the bench's own figures, `signoff sim` at each corner |
 | write | 109 | 1.3 s | by hand, one run at tt |
 | snm | 155, 5 in the analog configuration and 5 under the planted cell fault | 1.3 s | `signoff sim` at tt |
+| bist_flow | 1 | 110 s | the flow script by hand, one core (101 s user, 9 s system) |
+| bist | 2, once clean and once under the planted controller fault | 1.8 s | by hand, one core |
+| bist_reset | 1 | 0.2 s | by hand, one core |
 
 The function bench is about two thirds of the whole. Its two halves, 660 ns and 670 ns of the
 whole macro (2,565 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
@@ -266,12 +294,20 @@ cells.
 | alpzet_delay | spice/alpzet_delay.sp | two-stage chain from the read start: the first stage cuts the wordline, the second turns off the read mux (isolate_b, through a weak gate so that it lands with SAE) and fires SAE through a buffer for eight amplifiers |
 | alpzet_ctrl | spice/alpzet_ctrl.sp | clock buffer, 15 input latches, precharge, wordline enable from the precharge chain's second stage, write and read enables, column selects, wordline-driver header from the latched CE |
 | alpzet | spice/alpzet.sp | top level, 2,565 devices |
+| alpzet (model) | rtl/alpzet.v | behavioural Verilog model of the macro with setup and hold checks, the view for system simulation |
+| alpzet_bist | rtl/alpzet_bist.sv | March C- self-test controller on the backgrounds 0x00, 0x55, 0x33 and 0x0F, 1,280 operations |
 
 Every line that leaves a periphery block carries an estimated wire capacitance inside the block
 that drives it, from its length over the drawn array (58.6 by 21.6 um) and the array's extracted
 figures, 0.39 fF/um on Metal3 and 0.24 fF/um on Metal2, with the length beside it in the netlist.
 
-The datasheet (doc/datasheet.rst) gives the ports, the cycle and the timing. The design review
+The self-test controller's testbench (tb/bist_tb.sv) injects each fault from the bench into the
+Verilog model, by hierarchical references into its storage or by force on its pins, so the model
+carries no fault switch. The flow (flow/run.sh) runs the stock ORFS flow on the controller at
+10 ns and times the routed block at each corner alone.
+
+The datasheet (doc/datasheet.rst) gives the ports, the cycle and the timing, every result with its
+source, the self-test controller and the Verilog model. The design review
 table is in doc/design_review.rst and the failures met while designing in doc/design_notes.rst.
 
 ## Running
@@ -282,12 +318,17 @@ figures. `make test` is what CI runs: it checks that the committed array netlist
 equal their generators' output, runs the Python tests (`pytest`), checks the drawn core against
 LU.b and the wide-line spacing rules (`make rules`), and runs `signoff run` whole on both
 configurations at the same time. `make layout` writes build/gds/alpzet_bitcell.gds and
-build/gds/alpzet_array.gds, and `make plots` draws the two pictures in doc/ from them.
+build/gds/alpzet_array.gds, and `make plots` draws the two layout pictures in doc/ from them and
+then the datasheet's curves, each script from its own `signoff sim` under build/plots/ (a few
+minutes, not in CI, and it needs matplotlib and Pillow). `make bist` runs the controller's
+testbench and reset test in Icarus, and `make flow` the stock flow, with its work in build/flow.
 `make crossings` runs the short benches once at the crossing corners of crossings/alpzet_crossings.toml.
 `make slice` times the first ten clock cycles of the function bench's ramp half at ss on one thread.
+On a clean clone of 5f1057e held to four cores, `make` ended with exit 0 after 1,222 s.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module,
-Magic and Netgen, Python 3 with numpy, scipy and pytest, and `signoff`, the machine's sign-off
+Magic and Netgen, Icarus Verilog, Yosys and OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`,
+Python 3 with numpy, scipy and pytest, and `signoff`, the machine's sign-off
 command, which judges every row of signoff/alpzet.limits.toml and signoff/alpzet_core.limits.toml
 over the corners and mismatch samples and signs off the drawn cells' DRC, LVS and extraction. The
 last line of its output is its verdict, and only SIGNOFF PASS is signed off. While rows stand in
