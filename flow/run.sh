@@ -66,8 +66,6 @@ for corner in slow fast; do
     echo "setup_slack_${corner}_ns = $(figure setup_slack_${corner}_ns $corner)"
     echo "hold_slack_${corner}_ns = $(figure hold_slack_${corner}_ns $corner)"
 done
-echo "derate_pct = $(figure derate_pct slow)"
-echo "clock_period_ns = $(figure clock_period_ns slow)"
-for name in cells cell_area_um2 die_width_um die_height_um; do
+for name in derate_pct clock_period_ns cells cell_area_um2 die_width_um die_height_um; do
     echo "$name = $(figure $name slow)"
 done

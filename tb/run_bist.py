@@ -79,12 +79,9 @@ def check_timing(case):
 def parse_bist(text):
     lines = text.splitlines()
     check_lines(lines, [CASE, FIGURE])
-    for line in lines:
-        if line.startswith("case ") and not CASE.match(line):
-            raise BenchError(f"unparsed case line: {line}")
     figures = read_figures(lines, BIST_FIGURES)
 
-    cases = [CASE.match(line) for line in lines if CASE.match(line)]
+    cases = [case for case in map(CASE.match, lines) if case]
     names = [case["name"] for case in cases]
     if not cases:
         raise BenchError("no case lines")
