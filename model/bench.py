@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import cell, cell_deck  # noqa: E402
 from model.budget import z_for_bits, z_of  # noqa: E402
-from model.cell_deck import SUPPLIES, case_name, lobes, tag  # noqa: E402
+from model.cell_deck import SUPPLIES, case_name, lobes, sample_name, tag  # noqa: E402
 from model.devices import cell_roles  # noqa: E402
 from model.sensing import sensing_terms  # noqa: E402
 
@@ -19,10 +19,45 @@ BITS = 1e8
 LOBES = ("q0", "q1")
 # the pull-down that holds each lobe's low node
 PULL_DOWN = {"q0": "pd_q", "q1": "pd_qb"}
+# refinement of VMIN below the fitted range, anchored at the lower fitting supply
+ANCHOR = FIT_SUPPLIES[0]
+SETTLED = 0.010
+MAX_STEPS = 6
+SAMPLES = 32
+SEED = 1
 
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}")
+
+
+class LowPoint:
+    """Butterflies and one-sigma steps at a refinement supply, with draws sampled there when given."""
+
+    def __init__(self, folder, header, netlist, roles, steps, draws=None):
+        self.folder, self.header, self.netlist = folder, header, netlist
+        self.roles, self.steps, self.draws = roles, steps, draws
+        self.found = []
+
+    def __call__(self, supply):
+        prefix = f"step{len(self.found) + 1}_"
+        text = cell_deck.deck(self.header, self.netlist, self.roles, self.steps, (supply,), prefix, self.draws)
+        cell_deck.run_deck(self.folder, prefix + "cell", text)
+
+        # shifts[role, term, lobe] is the change of each lobe for a one-sigma step
+        snm = lobes(self.folder, prefix + case_name(supply))
+        shifts = np.array([[lobes(self.folder, prefix + case_name(supply, role, term)) - snm for term in cell.TERMS]
+                           for role in self.roles])
+        first_order = np.sqrt(np.sum(shifts ** 2, axis=(0, 1)))
+        point = {"supply": supply, "snm": snm, "first_order": first_order, "sigma": first_order}
+        if self.draws is not None:
+            samples = np.array([lobes(self.folder, prefix + sample_name(supply, index)) for index in range(len(self.draws))])
+            linear = snm + np.einsum("sdt,dtl->sl", self.draws, shifts)
+            point["sigma"] = cell.sampled_sigma(samples, linear, first_order)
+            point["mean"] = snm + samples.mean(axis=0) - linear.mean(axis=0)
+            point["spread"] = samples.std(axis=0, ddof=1)
+        self.found.append(point)
+        return snm, point["sigma"]
 
 
 def cell_half(folder, header, netlist):
@@ -67,6 +102,15 @@ def cell_half(folder, header, netlist):
             "ratio": sigma[CHECK_SUPPLY][index] / steps[PULL_DOWN[lobe]]["delvto"][1],
             "vmin": cell.vmin(alpha, beta, sigma_slope, sigma_intercept, z_target),
         }
+    linear_vmin = cell.cell_vmin([figures[lobe]["line"] for lobe in LOBES], z_target)
+
+    # refinement below the fitted range, first with first-order sigma and then with sigma sampled at the
+    # low point, each through the butterflies and one-sigma steps at the last estimate and at 0.9 V
+    anchor = (ANCHOR, snm[ANCHOR], sigma[ANCHOR])
+    low = LowPoint(folder, header, netlist, roles, steps)
+    first_order_vmin, _ = cell.refine_vmin(linear_vmin, anchor, low, z_target, SETTLED, MAX_STEPS)
+    low.draws = np.random.default_rng(SEED).standard_normal((SAMPLES, len(roles), len(cell.TERMS)))
+    sampled_vmin, _ = cell.refine_vmin(first_order_vmin, anchor, low, z_target, SETTLED, MAX_STEPS)
 
     # figures at each supply
     for supply in SUPPLIES:
@@ -92,7 +136,19 @@ def cell_half(folder, header, netlist):
         report(f"sigma_{lobe}_mv", 1e3 * figures[lobe]["sigma"], 3)
         report(f"z_{lobe}", figures[lobe]["z"], 3)
         report(f"sigma_ratio_{lobe}_pd", figures[lobe]["ratio"])
-        report(f"vmin_{lobe}_v", figures[lobe]["vmin"])
+        report(f"vmin_linear_{lobe}_v", figures[lobe]["vmin"])
+
+    # each refinement step at its supply; sigma_first_order from the one-sigma steps, sigma_sampled
+    # from the samples with the steps' prediction as control variate
+    for number, point in enumerate(low.found, 1):
+        report(f"step{number}_vdd_v", point["supply"])
+        for index, lobe in enumerate(LOBES):
+            report(f"step{number}_snm_{lobe}_mv", 1e3 * point["snm"][index], 3)
+            report(f"step{number}_sigma_{lobe}_first_order_mv", 1e3 * point["first_order"][index], 3)
+            if "mean" in point:
+                report(f"step{number}_sigma_{lobe}_sampled_mv", 1e3 * point["sigma"][index], 3)
+                report(f"step{number}_spread_{lobe}_mv", 1e3 * point["spread"][index], 3)
+                report(f"step{number}_mean_{lobe}_mv", 1e3 * point["mean"][index], 3)
 
     # the read lobe has the smaller Z at 1.08 V. snm_error_mv is the larger error of the two lobes,
     # read_snm_error_mv that of the smaller SNM, predicted and simulated.
@@ -102,7 +158,10 @@ def cell_half(folder, header, netlist):
     report("read_snm_error_mv", 1e3 * abs(read_error), 3)
     report("sigma_ratio_pd", figures[read]["ratio"])
     report("sigma_vt_pd_mv", 1e3 * steps[PULL_DOWN[read]]["delvto"][1], 3)
-    report("vmin_v", cell.cell_vmin([figures[lobe]["line"] for lobe in LOBES], z_target))
+    report("vmin_linear_v", linear_vmin)
+    report("vmin_first_order_v", first_order_vmin)
+    report("vmin_v", sampled_vmin)
+    report("vmin_samples", SAMPLES, 0)
     report("cell_cpu_s", cell_deck.cpu_seconds() - start, 2)
     return [figures[lobe]["z"] for lobe in LOBES]
 

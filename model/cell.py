@@ -109,6 +109,61 @@ def cell_vmin(lobes, z):
     return max(vmin(*lobe, z) for lobe in lobes)
 
 
+def refine_vmin(start, anchor, measure, z, tolerance=0.010, max_steps=6):
+    """VMIN with each lobe's SNM and sigma lines drawn through the anchor and the last estimate.
+
+    anchor is (supply, snm, sigma) with one value a lobe, and measure(supply) gives (snm, sigma) at a
+    new supply. The lines are refitted and Eq. 8 solved again until the estimate moves by less than
+    tolerance. Returns the settled VMIN and each step as (supply, snm, sigma, estimate).
+    """
+    anchor_supply, anchor_snm, anchor_sigma = anchor
+    supply = start
+    steps = []
+    for _ in range(max_steps):
+        if not (math.isfinite(supply) and supply > 0):
+            raise ModelError(f"the refinement reached a supply of {supply} V")
+        snm, sigma = (np.asarray(values, dtype=float) for values in measure(supply))
+        if snm.shape != np.shape(anchor_snm) or sigma.shape != np.shape(anchor_sigma):
+            raise ModelError(f"the step at {supply:.4f} V gave {snm.size} SNM and {sigma.size} sigma values,"
+                             f" the anchor has {np.size(anchor_snm)}")
+        lines = []
+        for lobe in range(snm.size):
+            supplies = (anchor_supply, supply)
+            alpha, beta = fit_line(supplies, (anchor_snm[lobe], snm[lobe]))
+            slope, intercept = fit_line(supplies, (anchor_sigma[lobe], sigma[lobe]))
+            lines.append((alpha, beta, slope, intercept))
+        estimate = cell_vmin(lines, z)
+        steps.append((supply, snm, sigma, estimate))
+        if abs(estimate - supply) < tolerance:
+            return estimate, steps
+        supply = estimate
+    trail = ", ".join(f"{step[0]:.4f}" for step in steps) + f", {supply:.4f}"
+    raise ModelError(f"VMIN did not settle to {1e3 * tolerance:g} mV in {max_steps} steps ({trail} V)")
+
+
+def sampled_sigma(samples, linear, first_order):
+    """Sigma of sampled SNM, with the first-order prediction of each sample as a control variate.
+
+    The prediction's variance is known exactly (first_order squared), so only the difference between
+    the samples and their predictions carries sampling error, and a few tens of samples pin sigma to
+    about one percent where the plain spread of the same samples scatters by ten.
+    """
+    samples = np.asarray(samples, dtype=float)
+    linear = np.asarray(linear, dtype=float)
+    first_order = np.asarray(first_order, dtype=float)
+    if samples.ndim != 2 or samples.shape != linear.shape or samples.shape[1:] != first_order.shape:
+        raise ModelError(f"samples {samples.shape}, predictions {linear.shape} and first-order sigma"
+                         f" {first_order.shape} do not match")
+    if samples.shape[0] < 2:
+        raise ModelError(f"a sampled sigma needs two samples at least, got {samples.shape[0]}")
+    if not (np.all(np.isfinite(samples)) and np.all(np.isfinite(linear)) and np.all(np.isfinite(first_order))):
+        raise ModelError("a sample, prediction or first-order sigma is not finite")
+    variance = first_order ** 2 + samples.var(axis=0, ddof=1) - linear.var(axis=0, ddof=1)
+    if np.any(variance <= 0):
+        raise ModelError(f"the sampled variance is not positive: {variance.tolist()}")
+    return np.sqrt(variance)
+
+
 def tails(z_values):
     """Sum of the one-sided Gaussian tails below zero margin, one for each Z."""
     values = np.asarray(list(z_values), dtype=float)

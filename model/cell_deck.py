@@ -42,7 +42,27 @@ def kit_models(header_text):
     raise ModelError("the header loads no cornerMOSlv.lib section")
 
 
-def deck(header, netlist, roles, steps, supplies=SUPPLIES):
+def set_supply(supply):
+    return [f"alter {source} dc={supply:.6g}" for source in ("vdd", "vwl", "vbl", "vblb")]
+
+
+def sweep(supply, name):
+    # a failed sweep must leave no plot behind, or write would save the one before it
+    return ["destroy all", f"dc vforce 0 {supply:.6g} {SWEEP_STEP}", f"write {name}.raw {' '.join(VECTORS)}"]
+
+
+def set_term(roles, role, term, value):
+    # both instances get the same value, so the two halves of a butterfly share one draw
+    return [f"alter {alter_path(instance, roles[role], term)}={value:.9g}" for instance in INSTANCES]
+
+
+def deck(header, netlist, roles, steps, supplies=SUPPLIES, prefix="", draws=None):
+    """Butterflies at each supply, nominal and with each term of each device stepped by one sigma.
+
+    With draws (samples x devices x terms, in one-sigma units) every sample follows the steps at each
+    supply, with every term of every device set to its draw.
+    """
+    values = None if draws is None else draw_values(steps, draws)
     lines = [
         "model bench: cell butterflies at each supply, every device term stepped by one sigma",
         f'.include "{header}"',
@@ -60,25 +80,48 @@ def deck(header, netlist, roles, steps, supplies=SUPPLIES):
         ".control",
         "set num_threads=1",
     ]
-
-    def sweep(supply, name):
-        # a failed sweep must leave no plot behind, or write would save the one before it
-        return ["destroy all", f"dc vforce 0 {supply} {SWEEP_STEP}", f"write {name}.raw {' '.join(VECTORS)}"]
-
-    def set_term(role, term, value):
-        return [f"alter {alter_path(instance, roles[role], term)}={value:.9g}" for instance in INSTANCES]
-
     for supply in supplies:
-        lines += [f"alter {source} dc={supply}" for source in ("vdd", "vwl", "vbl", "vblb")]
-        lines += sweep(supply, case_name(supply))
+        lines += set_supply(supply)
+        lines += sweep(supply, prefix + case_name(supply))
         for role in roles:
             for term in TERMS:
                 nominal, stepped = steps[role][term]
-                lines += set_term(role, term, stepped)
-                lines += sweep(supply, case_name(supply, role, term))
-                lines += set_term(role, term, nominal)
+                lines += set_term(roles, role, term, stepped)
+                lines += sweep(supply, prefix + case_name(supply, role, term))
+                lines += set_term(roles, role, term, nominal)
+        if values is None:
+            continue
+        for index in range(len(draws)):
+            for role in roles:
+                for term in TERMS:
+                    lines += set_term(roles, role, term, values[role][term][index])
+            lines += sweep(supply, prefix + sample_name(supply, index))
+        for role in roles:
+            for term in TERMS:
+                lines += set_term(roles, role, term, steps[role][term][0])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def draw_values(steps, draws):
+    """Each term of each device at the draws, given in one-sigma units, as {role: {term: values}}."""
+    draws = np.asarray(draws, dtype=float)
+    shape = (len(steps), len(TERMS))
+    if draws.ndim != 3 or draws.shape[1:] != shape or draws.shape[0] < 1:
+        raise ModelError(f"draws must be samples x {shape[0]} devices x {shape[1]} terms, got {draws.shape}")
+    if not np.all(np.isfinite(draws)):
+        raise ModelError("a draw is not finite")
+    values = {}
+    for row, role in enumerate(steps):
+        values[role] = {}
+        for column, term in enumerate(TERMS):
+            nominal, stepped = steps[role][term]
+            values[role][term] = nominal + draws[:, row, column] * (stepped - nominal)
+    return values
+
+
+def sample_name(supply, index):
+    return f"s{tag(supply)}_sample{index:03d}"
 
 
 def check_log(text, path):

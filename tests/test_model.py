@@ -210,3 +210,117 @@ def test_bench_without_sensing_fails(tmp_path):
                             cwd=tmp_path)
     assert result.returncode != 0
     assert "No module named 'model.sensing'" in result.stderr
+
+
+def bent(bend):
+    """SNM of 0.2 V/V + 20 mV above 0.6 V, bending by bend (V/V2) below it."""
+    return lambda supply: 0.2 * supply + 0.02 - bend * max(0.0, 0.6 - supply) ** 2
+
+
+def lobes_of(*curves, sigma=0.015):
+    return lambda supply: ([curve(supply) for curve in curves], [sigma] * len(curves))
+
+
+def anchor_of(measure):
+    snm, sigma = measure(0.9)
+    return (0.9, snm, sigma)
+
+
+def test_refinement_of_a_straight_line_stays_on_it():
+    straight = lobes_of(lambda supply: 0.25 * supply - 0.05, sigma=0.02)
+    vmin, steps = cell.refine_vmin(0.5, anchor_of(straight), straight, Z)
+    assert vmin == pytest.approx(0.6488, abs=1e-9)
+    assert [step[0] for step in steps] == pytest.approx([0.5, 0.6488], abs=1e-9)
+
+    # twice the sigma
+    doubled = lobes_of(lambda supply: 0.25 * supply - 0.05, sigma=0.04)
+    assert cell.refine_vmin(0.5, anchor_of(doubled), doubled, Z)[0] == pytest.approx(1.0976, abs=1e-9)
+
+
+def test_refinement_raises_vmin_where_snm_bends_down():
+    # the line through 0.9 and 1.32 V crosses 5.61 x 15 mV at 0.32075 V, the curve at 0.3725 V
+    measure = lobes_of(bent(0.2))
+    line = cell.vmin(0.2, 0.02, 0.0, 0.015, Z)
+    assert line == pytest.approx(0.32075, abs=1e-9)
+    vmin, steps = cell.refine_vmin(line, anchor_of(measure), measure, Z)
+    assert vmin == pytest.approx(0.3725, abs=0.003)
+    assert len(steps) == 3
+
+    # bent up instead, the curve crosses at 0.2979 V, under the line
+    measure = lobes_of(bent(-0.05))
+    vmin, _ = cell.refine_vmin(line, anchor_of(measure), measure, Z)
+    assert vmin == pytest.approx(0.2979, abs=0.003)
+
+
+def test_refinement_takes_the_worse_lobe_in_both_orders():
+    straight, curved = (lambda supply: 0.2 * supply + 0.02), bent(0.2)
+    for measure in (lobes_of(straight, curved), lobes_of(curved, straight)):
+        vmin, _ = cell.refine_vmin(0.32075, anchor_of(measure), measure, Z)
+        assert vmin == pytest.approx(0.3725, abs=0.003)
+
+
+def test_refinement_that_never_settles_fails():
+    # a sharp bend makes each refit overshoot the last, so the estimate swings about 0.41 V
+    measure = lobes_of(bent(0.5))
+    with pytest.raises(cell.ModelError, match=r"did not settle to 10 mV in 6 steps \(0.3207, 0.4666"):
+        cell.refine_vmin(0.32075, anchor_of(measure), measure, Z)
+
+
+def test_refinement_with_a_missing_or_garbled_step_fails():
+    measure = lobes_of(bent(0.2), bent(0.2))
+    with pytest.raises(cell.ModelError, match="not finite"):
+        cell.refine_vmin(0.32075, anchor_of(measure), lambda supply: ([np.nan, 0.1], [0.015, 0.015]), Z)
+    with pytest.raises(cell.ModelError, match="gave 1 SNM and 1 sigma values, the anchor has 2"):
+        cell.refine_vmin(0.32075, anchor_of(measure), lambda supply: ([0.1], [0.015]), Z)
+    with pytest.raises(cell.ModelError, match="reached a supply of -0.1 V"):
+        cell.refine_vmin(-0.1, anchor_of(measure), measure, Z)
+
+
+def test_sampled_sigma_with_its_prediction_as_control_variate():
+    draws = np.random.default_rng(3).standard_normal((20_000, 2))
+    linear = 0.08 + 0.010 * draws
+    # samples on their prediction give the first-order sigma whatever the draws
+    assert cell.sampled_sigma(linear[:32], linear[:32], [0.010, 0.010]) == pytest.approx([0.010, 0.010], abs=1e-15)
+    # samples that swing twice as far as predicted give twice the sigma
+    doubled = 0.08 + 0.020 * draws
+    assert cell.sampled_sigma(doubled, linear, [0.010, 0.010]) == pytest.approx([0.020, 0.020], rel=0.02)
+    # a lobe that bends away from its prediction adds its own variance
+    curved = linear - 0.004 * draws ** 2
+    expected = np.sqrt(0.010 ** 2 + 2 * 0.004 ** 2)
+    assert cell.sampled_sigma(curved, linear, [0.010, 0.010]) == pytest.approx([expected, expected], rel=0.02)
+
+
+def test_sampled_sigma_with_garbled_samples_fails():
+    with pytest.raises(cell.ModelError, match="do not match"):
+        cell.sampled_sigma(np.zeros((4, 2)), np.zeros((4, 1)), [0.01, 0.01])
+    with pytest.raises(cell.ModelError, match="two samples at least"):
+        cell.sampled_sigma(np.zeros((1, 2)), np.zeros((1, 2)), [0.01, 0.01])
+    with pytest.raises(cell.ModelError, match="not finite"):
+        cell.sampled_sigma([[0.1, np.nan], [0.1, 0.1]], [[0.1, 0.1], [0.1, 0.1]], [0.01, 0.01])
+    # samples far tighter than their prediction leave no variance
+    with pytest.raises(cell.ModelError, match="not positive"):
+        cell.sampled_sigma([[0.1, 0.1], [0.1, 0.1]], [[0.0, 0.0], [1.0, 1.0]], [0.01, 0.01])
+
+
+def test_deck_with_draws_sets_every_term_a_sample():
+    roles = cell_roles((ROOT / "tests" / "cases" / "bitcell_renumbered.spice").read_text())
+    kit = {"nmos": {"delvto": 0.0039, "factuo": 0.005, "dw": 4e-9, "dl": 2e-9},
+           "pmos": {"delvto": 0.0022, "factuo": 0.0033, "dw": 4e-9, "dl": 2e-9}}
+    steps = {role: cell.one_sigma(device, kit) for role, device in roles.items()}
+    draws = np.zeros((3, 6, 4))
+    draws[1, 2, 0] = -2.0
+    text = cell_deck.deck("header.spice", "cells.spice", roles, steps, (0.41,), "step1_", draws)
+    lines = text.splitlines()
+    assert sum(line.startswith("dc vforce 0 0.41 ") for line in lines) == 1 + 6 * 4 + 3
+    assert "write step1_s0v41_sample002.raw v(force) v(qb_read) v(q_read)" in lines
+    assert sum(line.startswith("alter @n.xforced_q.") for line in lines) == 2 * 6 * 4 + 3 * 6 * 4 + 6 * 4
+
+    # the third role (pu_q) at minus two sigma of threshold in the second sample, then restored
+    delvto = f"alter @n.xforced_q.{roles['pu_q'].name}.nsg13_lv_pmos[delvto]="
+    values = [line[len(delvto):] for line in lines if line.startswith(delvto)]
+    assert values[2:] == ["0", "-0.0254034118", "0", "0"]
+
+    with pytest.raises(cell.ModelError, match=r"samples x 6 devices x 4 terms, got \(3, 6, 3\)"):
+        cell_deck.deck("header.spice", "cells.spice", roles, steps, (0.41,), "step1_", draws[:, :, :3])
+    with pytest.raises(cell.ModelError, match="not finite"):
+        cell_deck.deck("header.spice", "cells.spice", roles, steps, (0.41,), "step1_", draws * np.nan)
