@@ -109,34 +109,45 @@ def cell_vmin(lobes, z):
     return max(vmin(*lobe, z) for lobe in lobes)
 
 
+def lobe_lines(low, high):
+    """Each lobe's SNM and sigma lines through two points, each point as (supply, snm, sigma)."""
+    supplies = (low[0], high[0])
+    return [fit_line(supplies, (low[1][lobe], high[1][lobe])) + fit_line(supplies, (low[2][lobe], high[2][lobe]))
+            for lobe in range(len(high[1]))]
+
+
 def refine_vmin(start, anchor, measure, z, tolerance=0.010, max_steps=6):
-    """VMIN with each lobe's SNM and sigma lines drawn through the anchor and the last estimate.
+    """VMIN with each lobe's SNM and sigma lines drawn through the anchor and the last step.
 
     anchor is (supply, snm, sigma) with one value a lobe, and measure(supply) gives (snm, sigma) at a
-    new supply. The lines are refitted and Eq. 8 solved again until the estimate moves by less than
-    tolerance. Returns the settled VMIN and each step as (supply, snm, sigma, estimate).
+    new supply. VMIN has settled when Eq. 8 on the lines through the anchor and the last step lands
+    within tolerance of that step. The next step is taken where the lines through the last two steps
+    cross, because the anchor's line overshoots where SNM bends sharply, and the steps then swing
+    about VMIN. Returns the settled VMIN and each step as (supply, snm, sigma, estimate).
     """
-    anchor_supply, anchor_snm, anchor_sigma = anchor
+    anchor = (anchor[0], np.asarray(anchor[1], dtype=float), np.asarray(anchor[2], dtype=float))
     supply = start
     steps = []
     for _ in range(max_steps):
         if not (math.isfinite(supply) and supply > 0):
             raise ModelError(f"the refinement reached a supply of {supply} V")
         snm, sigma = (np.asarray(values, dtype=float) for values in measure(supply))
-        if snm.shape != np.shape(anchor_snm) or sigma.shape != np.shape(anchor_sigma):
+        if snm.shape != anchor[1].shape or sigma.shape != anchor[2].shape:
             raise ModelError(f"the step at {supply:.4f} V gave {snm.size} SNM and {sigma.size} sigma values,"
-                             f" the anchor has {np.size(anchor_snm)}")
-        lines = []
-        for lobe in range(snm.size):
-            supplies = (anchor_supply, supply)
-            alpha, beta = fit_line(supplies, (anchor_snm[lobe], snm[lobe]))
-            slope, intercept = fit_line(supplies, (anchor_sigma[lobe], sigma[lobe]))
-            lines.append((alpha, beta, slope, intercept))
-        estimate = cell_vmin(lines, z)
-        steps.append((supply, snm, sigma, estimate))
+                             f" the anchor has {anchor[1].size}")
+        point = (supply, snm, sigma)
+        estimate = cell_vmin(lobe_lines(anchor, point), z)
+        steps.append(point + (estimate,))
         if abs(estimate - supply) < tolerance:
             return estimate, steps
+
+        # the anchor's estimate where the last two steps give no crossing
         supply = estimate
+        if len(steps) > 1:
+            try:
+                supply = cell_vmin(lobe_lines(steps[-2], point), z)
+            except ModelError:
+                pass
     trail = ", ".join(f"{step[0]:.4f}" for step in steps) + f", {supply:.4f}"
     raise ModelError(f"VMIN did not settle to {1e3 * tolerance:g} mV in {max_steps} steps ({trail} V)")
 

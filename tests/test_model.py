@@ -259,10 +259,18 @@ def test_refinement_takes_the_worse_lobe_in_both_orders():
         assert vmin == pytest.approx(0.3725, abs=0.003)
 
 
-def test_refinement_that_never_settles_fails():
-    # a sharp bend makes each refit overshoot the last, so the estimate swings about 0.41 V
+def test_refinement_through_a_sharp_bend_settles():
+    # the anchor's line alone swings about 0.41 V (0.3207, 0.4666, 0.3747, 0.4335, ...), the last two steps' does not
     measure = lobes_of(bent(0.5))
-    with pytest.raises(cell.ModelError, match=r"did not settle to 10 mV in 6 steps \(0.3207, 0.4666"):
+    vmin, steps = cell.refine_vmin(0.32075, anchor_of(measure), measure, Z)
+    assert vmin == pytest.approx(0.4105, abs=0.003)
+    assert [step[0] for step in steps] == pytest.approx([0.32075, 0.4666, 0.4167, 0.4100], abs=5e-4)
+
+
+def test_refinement_that_never_settles_fails():
+    # a lobe that loses 30 mV below 0.35 V has no supply where Z equals 5.61
+    measure = lobes_of(lambda supply: 0.2 * supply + 0.02 - (0.03 if supply < 0.35 else 0.0))
+    with pytest.raises(cell.ModelError, match=r"did not settle to 10 mV in 6 steps \(0.3207, 0.4399"):
         cell.refine_vmin(0.32075, anchor_of(measure), measure, Z)
 
 
