@@ -144,7 +144,7 @@ project's own, tighter or additional.
    "write_close_before_data (project row)", "0 ns at least", "0.327 ns", "ff, 1.32 V, -20 C", "as access"
    "read_then_write_no_wordline (project row)", "100 mV at most", "6.4 mV", "ff, 1.32 V, -20 C", "as access"
    "model_snm_agreement", "10 mV at most", "1.75 mV", "ss, 1.08 V, 110 C", "error model, butterflies of the extracted cell"
-   "model_vmin_stretch", "0.85 V at most (stretch)", "0.338 V", "ss", "error model"
+   "model_vmin_stretch", "0.85 V at most (stretch)", "0.412 V (0.338 V from the fit alone)", "ss", "error model, refined below the fit, from ``signoff sim`` on commit fe4767d"
    "bist_bench: bench errors", "0", "0", "", "Icarus, controller RTL against the Verilog model"
    "bist_reset: unknown outputs after reset", "0", "0", "", "Icarus, controller RTL"
    "bist_route: detailed-route violations", "0", "0", "", "stock OpenROAD flow"
@@ -249,10 +249,16 @@ Characteristics
 
 .. figure:: alpzet_z_supply.png
 
-   Z (SNM over its sigma) of the extracted cell at ss, from the error model's run of the model
-   bench on commit 4233d36, with VMIN where Z falls to 5.61 for 10^8 bits. The dots are the
-   simulated SNM over the model's sigma at 0.9, 1.08 and 1.32 V. Below 0.9 V the line is the
-   model's extrapolation, which overstates SNM at low supply.
+   Z (SNM over its sigma) of the extracted cell at ss from the error model, with VMIN where Z falls
+   to 5.61 for 10^8 bits. The line through 0.9 and 1.32 V gives 0.338 V. Refined with butterflies,
+   one-sigma steps and 32 samples below the fitted range, the model gives 0.412 V. From the fit and
+   refined, the other corners give 0.360 and 0.437 V at tt, 0.341 and 0.442 V at ff, 0.302 and
+   0.219 V at sf, and 0.400 and 0.547 V at fs, from runs of the model bench at each corner on the
+   same commit. The squares are the mean over sigma
+   of each lobe in 50-sample snm runs at 0.45, 0.50 and 0.60 V, whose sigma of 15 to 17 mV is that
+   of their fixed seeds' draws. Drawn by ``doc/plot_z_supply.py`` from ``signoff sim
+   signoff/alpzet.toml model --corner ss`` and ``signoff sim signoff/alpzet.toml snm --corner ss
+   --samples 50 --at vdd=0.45,0.5,0.6``, both on commit fe4767d.
 
 .. figure:: alpzet_waveforms.png
 

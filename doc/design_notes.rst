@@ -441,16 +441,39 @@ offset, from threshold steps alone, was 5.4 mV at sf against about 10 mV in the 
 kit's length mismatch is a fixed 2 nm, as large on the 0.13 um input pair as its threshold term
 (5.3 mV against 5.7 mV), and the offset now steps all four terms.
 
-The model's VMIN follows Lacord et al. (V_MIN extraction methodology, Eq. 8) with sigma fitted
-against the supply like SNM, from the two fitting supplies. The line overstates SNM at low supply.
-Simulated directly on the extracted cell at ss, Z falls to 5.61 near 0.41 V, where the model gives
-0.338 V, and the line is 13 to 19 mV above the butterflies between 0.35 and 0.55 V. Both are far
-under the stretch row's 0.85 V. The planted pull-down fault (``tests/faults/bitcell_pulldown_long.patch``)
-moves the model's VMIN at ss from 0.338 to 0.013 V. The 0.20 um pull-down loses read SNM at 1.08 V
-(183.2 to 146.1 mV at fs, which fails ``read_snm``) but gains it at low supply, where the kit's
-longer nmos has the lower threshold, so the fitted slope falls from 0.209 to 0.130 and the
-extrapolated line crosses Z = 5.61 far lower. VMIN from a linear fit is no guard against such a
-fault, and ``read_snm`` is what catches it.
+The model's first VMIN followed Lacord et al. (V_MIN extraction methodology, Eq. 8) with sigma
+fitted against the supply like SNM, from the two fitting supplies alone, and gave 0.338 V at ss.
+The line overstates SNM at low supply: the butterflies of the extracted cell at ss give 100.3, 88.5
+and 79.1 mV at 0.50, 0.45 and 0.41 V, where the line gives 115, 105 and 96 mV. The bench now keeps
+that figure as ``vmin_linear_v`` and refines it with butterflies and one-sigma steps at each new
+estimate, drawing the lines through that point and 0.9 V.
+
+The first refinement took each new step at the last estimate. It settled at ss, tt and ff within
+four steps, but at sf the steps swung about VMIN (0.302, 0.181, 0.251, 0.189, 0.242, 0.195,
+0.237 V) and had not settled after six, so the bench failed there. SNM at sf bends sharply below
+0.3 V (82.4 mV at 0.302 V, 34.0 mV at 0.181 V), and the line from 0.9 V through a point on one side
+of VMIN crosses Z = 5.61 well beyond it on the other. Each step after the first is now taken where
+the lines through the last two steps cross, and the line through 0.9 V only decides whether the
+estimate has settled. sf then settles in four steps, and a synthetic lobe with the same sharp bend
+is one of the model's tests.
+
+Direct 50-sample snm runs at ss gave a per-lobe sigma of 15 to 17 mV at 0.41 to 0.50 V, where the
+model's one-sigma steps give 14.1 to 14.2 mV, which put the direct VMIN near 0.49 V. The gap is not
+a second-order term. The kit's own draws of 150 seeds at 0.45 V (the snm bench's deck run by hand
+with each instance's threshold, current factor, W and L printed) were reproduced sample by sample
+by the model's one-sigma steps to 0.27 mV rms (correlation 0.9998), and those draws spread by 1.02
+of the kit's sigma over all 24 terms and by 1.056 over the six thresholds. The direct runs' higher
+sigma is that of their fixed seeds, as found before at 1.08 V. A plain sigma from the model's own
+samples would add only sampling scatter (about 12 % at 32 samples), so the sampled stage uses each
+sample's first-order prediction as a control variate and reports the nonlinear part alone, which
+is under 1 % at ss and about 3 % at sf near 0.22 V.
+
+The planted pull-down fault (``tests/faults/bitcell_pulldown_long.patch``) moved the linear VMIN
+at ss from 0.338 to 0.013 V. The 0.20 um pull-down loses read SNM at 1.08 V (183.2 to 146.1 mV at
+fs, which fails ``read_snm``) but gains it at low supply, where the kit's longer nmos has the lower
+threshold, so the fitted slope falls from 0.209 to 0.130 and the extrapolated line crosses
+Z = 5.61 far lower. The fault was not run again with the refinement. VMIN from a fit is no guard
+against such a fault, and ``read_snm`` is what catches it.
 
 spicelib's RawRead (1.6.4) was tried in place of ``model/raw.py``. It failed 16 of the 25 raw-file
 tests: it accepted too few points, an extra or a missing variable, NaN and infinite values,

@@ -50,8 +50,8 @@ def commit():
     return head + ("+changes" if changes else "")
 
 
-def simulate(bench, corners, out, supplies=(), cores=2):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0",
+def simulate(bench, corners, out, supplies=(), cores=2, samples=0):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", str(samples),
                "-j", str(cores), "--out", str(out)]
     if supplies:
         command += ["--at", "vdd=" + ",".join(f"{supply:g}" for supply in supplies)]

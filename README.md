@@ -70,7 +70,7 @@ logs and equal those of the CI run of 47642e0 at the precision printed.
 | write_close_before_data (project row) | at least 0 ns | 0.327 ns | ff, 1.32 V, -20 C | as access | met |
 | read_then_write_no_wordline (project row) | at most 100 mV | 6.4 mV | ff, 1.32 V, -20 C | as access | met |
 | model_snm_agreement | at most 10 mV | 1.75 mV | ss, 1.08 V, 110 C | model, from butterflies of the extracted cell | met |
-| model_vmin_stretch | at most 0.85 V | 0.338 V | ss | model | met (stretch) |
+| model_vmin_stretch | at most 0.85 V | 0.412 V (0.338 V from the fit alone) | ss | model, refined, `signoff sim` on fe4767d (Error model) | met (stretch) |
 | alpzet_core: read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | extracted cell | met |
 | alpzet_core: array_leakage, array_leakage_budget (project row, at most 5.7) | at most 10 nA a bit | 5.019 nA a bit | ff, 1.32 V, 110 C | extracted array | met |
 | alpzet_core: drc, lvs, pex | zero errors, match | 0 errors, both cells match | | both layouts | passed |
@@ -129,18 +129,29 @@ extraction methodology, Eq. 7), and compares the fit at 1.08 V with the butterfl
 sigma of each lobe from one-sigma steps of every term of the kit's mismatch (threshold, current
 factor, W and L) on each of the six devices, picked in the extracted netlist by type and nets, and
 finds VMIN where the smaller lobe's Z falls to 5.61 (Eq. 8, with sigma fitted against the supply
-like SNM). For sensing it reads one column itself, steps the read cell's access and pull-down
-devices and the read-mux pair for the split's own spread, steps every device of the sense
+like SNM). That figure is printed as `vmin_linear_v`. The line overstates SNM at low supply, so the
+bench refines it with butterflies and one-sigma steps at the estimate, draws each lobe's SNM and
+sigma lines through that point and 0.9 V, and solves Eq. 8 again. Each later step is taken where the
+lines through the last two steps cross (design notes, Error model). VMIN has settled when the
+estimate lies within 10 mV of the supply last simulated, and a refinement that has not settled after
+six steps is an error. The refinement runs twice. The first uses first-order sigma from the steps
+(`vmin_first_order_v`). The second takes sigma at the low point from 32 samples of every mismatch
+term of the six devices, drawn by numpy with seed 1 and applied by `alter` in the same ngspice run,
+and prints `vmin_v`, on which `model_vmin_stretch` is judged (`vmin_samples` gives the count). Each
+sample's first-order prediction serves as a control variate, so the sampled sigma carries the
+samples' nonlinear part with about 0.5 % of scatter, where the plain spread of 32 samples would
+scatter by about 12 %. For sensing it reads one column itself, steps the read cell's access and
+pull-down devices and the read-mux pair for the split's own spread, steps every device of the sense
 amplifier in the offset deck, and adds the input pair's noise from `.noise` over the integration
 time as an estimate. P_fail is the sum of both lobes' tails and both sensing tails.
 
-| Corner | SNM error (mV) | alpha, beta of each lobe | sigma a lobe (mV) | sigma_SNM/sigma_VT, pull-down | Z a lobe | VMIN (V) | sensing split, its sigma, offset sigma, noise (mV) | sensing Z, model | sensing Z, bench (0, 1) | P_fail |
+| Corner | SNM error (mV) | alpha, beta of each lobe | sigma a lobe (mV) | sigma_SNM/sigma_VT, pull-down | Z a lobe | VMIN from the fit, first-order refined, sampled refined (V) | sensing split, its sigma, offset sigma, noise (mV) | sensing Z, model | sensing Z, bench (0, 1) | P_fail |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.94 | 0.2056, 9.6 mV (both lobes alike) | 13.22 | 0.864 | 17.6 | 0.359 | 283.1, 16.1, 4.76, 0.32 | 16.9 | 14.7, 10.6 | 4.0e-64 |
-| ss | 1.75 | 0.2090, 10.6 mV (both lobes alike) | 13.06 | 0.854 | 18.2 | 0.338 | 276.2, 16.6, 4.80, 0.46 | 16.0 | 13.1, 9.4 | 1.5e-57 |
-| ff | 0.48 | 0.1834, 21.7 mV (both lobes alike) | 13.29 | 0.869 | 16.6 | 0.341 | 287.6, 15.0, 4.73, 0.31 | 18.3 | 16.7, 11.9 | 1.1e-61 |
-| sf | 1.08 | 0.2271, 19.7 mV (both lobes alike) | 13.69 | 0.895 | 19.3 | 0.302 | 260.1, 16.7, 4.30, 0.26 | 15.1 | 11.4, 8.4 | 1.2e-51 |
-| fs | 1.69 | 0.1581, 10.7 mV (both lobes alike) | 12.80 | 0.837 | 14.3 | 0.400 | 306.9, 15.3, 5.36, 0.76 | 18.9 | 14.0, 10.6 | 2.0e-46 |
+| tt | 0.94 | 0.2056, 9.6 mV (both lobes alike) | 13.22 | 0.864 | 17.6 | 0.360, 0.437, 0.437 | 283.1, 16.1, 4.76, 0.32 | 16.9 | 14.7, 10.6 | 4.0e-64 |
+| ss | 1.75 | 0.2090, 10.6 mV (both lobes alike) | 13.06 | 0.854 | 18.2 | 0.338, 0.410, 0.412 | 276.2, 16.6, 4.80, 0.46 | 16.0 | 13.1, 9.4 | 1.5e-57 |
+| ff | 0.48 | 0.1834, 21.7 mV (both lobes alike) | 13.29 | 0.869 | 16.6 | 0.341, 0.443, 0.442 | 287.6, 15.0, 4.73, 0.31 | 18.3 | 16.7, 11.9 | 1.1e-61 |
+| sf | 1.08 | 0.2271, 19.7 mV (both lobes alike) | 13.69 | 0.895 | 19.3 | 0.302, 0.215, 0.219 | 260.1, 16.7, 4.30, 0.26 | 15.1 | 11.4, 8.4 | 1.2e-51 |
+| fs | 1.69 | 0.1581, 10.7 mV (both lobes alike) | 12.80 | 0.837 | 14.3 | 0.400, 0.546, 0.547 | 306.9, 15.3, 5.36, 0.76 | 18.9 | 14.0, 10.6 | 2.0e-46 |
 
 The model's per-lobe sigma at ss (13.06 mV) was checked once outside CI against a 300-sample run of
 the snm bench at ss (`signoff sim signoff/alpzet.toml snm --corner ss --samples 300`, commit
@@ -151,14 +162,33 @@ Against the 50 samples of the rows read_snm_z_q0 and q1 of this CI run at ss, th
 sigma/mean 0.0560 and 0.0651 (about 13.3 and 15.5 mV on the 238 mV of the lobe), against the model's
 0.0549, so the model is 2 % and 16 % under those 50 samples.
 
+The VMIN column is from `signoff sim signoff/alpzet.toml model --corner X` runs of the model on
+the extracted cell at each of the five corners, on commit fe4767d. The other columns of those runs
+equal the CI run's at the precision printed. At ss the first-order refinement settled in three
+steps (0.338, 0.398, 0.411 V) and the sampled one in a single step at 0.410 V. At sf SNM bends
+sharply below 0.3 V, so the refinement lowers VMIN there (0.302 to 0.219 V), and the samples add
+3 to 6 % to the first-order sigma, against under 1 % at the other corners. The refinement added
+about 5 s of CPU to the cell half at ss (`cell_cpu_s` 4.64 and 5.18 s before, on 5632bdb, and 9.80
+and 10.43 s after, for the two model runs of the corner). The cell half took 7.9 to 10.6 s at the
+other corners. The whole `signoff sim` at ss (both model runs) took 139.4 s of CPU before and
+143.6 s after, in which the sensing half's own 59.0 to 63.7 s a run vary by about as much as the
+cell half's change.
+
+The refined VMIN was checked once outside CI against a 300-sample run of the snm bench at ss at
+0.4115 V (`signoff sim signoff/alpzet.toml snm --corner ss --samples 300 --at vdd=0.4115 -j 3`,
+extracted cell, the benches of 5632bdb). The lobe holding Q = 0 gave a mean of 77.90 mV and a sigma
+of 15.00 mV (Z 5.19), and the lobe holding Q = 1 80.26 and 15.20 mV (Z 5.28). The model's last
+step, at 0.4102 V, gave 79.2 mV with a sampled sigma of 14.12 and 14.18 mV. The worse lobe misses 5.61 by 0.42. With SNM rising
+0.23 V/V there, the direct VMIN of the 300 samples lies near 0.44 V, about 27 mV above the model's.
+Its sigma is 6 to 7 % above the model's, as at 1.08 V, and the gap is again the draws of the fixed
+seeds (design notes, Error model). Earlier 50-sample runs, whose draws spread more, had put it near
+0.49 V. Every figure is far under the stretch row's 0.85 V.
+
 The model's offset sigma (4.3 to 5.4 mV) is under the sense bench's (6.9 to 7.4 mV over its 30 fixed
 seeds), and its sensing Z is above the sense bench's at every corner, because the bench's split also
 spreads with the timing of the wordline cut, the isolation and sense enable, which the model does
 not step (design notes, Error model). The bit-fail probability it prints for sensing is therefore
-optimistic, and the sense rows on the transistors judge the sensing margin. The model's VMIN comes
-from a line fitted at 0.9 and 1.32 V, which overstates SNM at low supply, so a direct simulation at
-ss puts Z = 5.61 near 0.41 V instead of the model's 0.338 V. Both are far under the stretch row's
-0.85 V.
+optimistic, and the sense rows on the transistors judge the sensing margin.
 
 ## Crossings
 
