@@ -454,8 +454,9 @@ four steps, but at sf the steps swung about VMIN (0.302, 0.181, 0.251, 0.189, 0.
 0.3 V (82.4 mV at 0.302 V, 34.0 mV at 0.181 V), and the line from 0.9 V through a point on one side
 of VMIN crosses Z = 5.61 well beyond it on the other. Each step after the first is now taken where
 the lines through the last two steps cross, and the line through 0.9 V only decides whether the
-estimate has settled. sf then settles in four steps, and a synthetic lobe with the same sharp bend
-is one of the model's tests.
+estimate has settled. sf then settles in five steps with first-order sigma (0.302, 0.181, 0.228,
+0.217, 0.215 V) and in two more with sampled sigma, at 0.219 V, and a synthetic lobe with a sharp
+bend is one of the model's tests.
 
 Direct 50-sample snm runs at ss gave a per-lobe sigma of 15 to 17 mV at 0.41 to 0.50 V, where the
 model's one-sigma steps give 14.1 to 14.2 mV, which put the direct VMIN near 0.49 V. The gap is not
@@ -466,7 +467,7 @@ of the kit's sigma over all 24 terms and by 1.056 over the six thresholds. The d
 sigma is that of their fixed seeds, as found before at 1.08 V. A plain sigma from the model's own
 samples would add only sampling scatter (about 12 % at 32 samples), so the sampled stage uses each
 sample's first-order prediction as a control variate and reports the nonlinear part alone, which
-is under 1 % at ss and about 3 % at sf near 0.22 V.
+is under 1 % at ss and 3 to 6 % at sf near 0.22 V.
 
 The planted pull-down fault (``tests/faults/bitcell_pulldown_long.patch``) moved the linear VMIN
 at ss from 0.338 to 0.013 V. The 0.20 um pull-down loses read SNM at 1.08 V (183.2 to 146.1 mV at
