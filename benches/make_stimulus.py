@@ -155,8 +155,10 @@ class Measures:
         """total becomes the lower (keep = 'lt') or higher (keep = 'gt') of itself and name."""
         self.lines.append(f"let {total} = {total} + ({name} - {total}) * ({name} {keep} {total})")
 
-    def count_missing(self):
-        return ["let missing = 0"] + [f"let missing = missing + ({name} ge {MISSING:g})" for name in self.names]
+    def count_missing(self, *counted):
+        """Failed measures by name, plus counts already kept, such as a loop's."""
+        lines = ["let missing = 0"] + [f"let missing = missing + {count}" for count in counted]
+        return lines + [f"let missing = missing + ({name} ge {MISSING:g})" for name in self.names]
 
 
 def supply_lines():
@@ -165,17 +167,30 @@ def supply_lines():
 
 def scored_reads(cycles, measures):
     """Samples DOUT just before the next edge and counts the bits that are not at the right rail."""
-    measures.lines += ["let errors = 0", "let scored = 0"]
-    for cycle, (_, word, data, scored) in enumerate(cycles):
-        if not scored:
-            continue
-        at = edge_ns(cycle + 1) - SAMPLE_BEFORE_EDGE_NS
-        measures.lines.append(f"* cycle {cycle}, word {word}, expect {data:02x}")
-        for bit in range(8):
-            name = f"c{cycle}_b{bit}"
-            measures.add(name, f"find v(dout{bit}) at={at:g}n")
-            wrong = f"{name} lt 0.9 * supply" if data >> bit & 1 else f"{name} gt 0.1 * supply"
-            measures.lines += [f"let errors = errors + ({wrong})", "let scored = scored + 1"]
+    reads = [(edge_ns(cycle + 1) - SAMPLE_BEFORE_EDGE_NS, data)
+             for cycle, (_, _, data, scored) in enumerate(cycles) if scored]
+    measures.lines += [
+        "* each scored read: when dout is sampled and the byte it must hold",
+        "compose read_at_ns values " + " ".join(f"{at:g}" for at, _ in reads),
+        "compose read_byte values " + " ".join(f"{data:d}" for _, data in reads),
+        "let errors = 0",
+        "let scored = 0",
+        "let missing_reads = 0",
+        "let read = 0",
+        "while read < length(read_at_ns)",
+        "  let at = read_at_ns[read] * 1e-9",
+        "  let byte = read_byte[read]",
+        "  foreach bit 0 1 2 3 4 5 6 7",
+        f"    let level = {MISSING:g}",
+        "    meas tran level find v(dout$bit) at=$&at",
+        f"    let missing_reads = missing_reads + (level ge {MISSING:g})",
+        "    let one = floor(byte / 2^$bit) - 2 * floor(byte / 2^($bit + 1))",
+        "    let errors = errors + one * (level lt 0.9 * supply) + (1 - one) * (level gt 0.1 * supply)",
+        "    let scored = scored + 1",
+        "  end",
+        "  let read = read + 1",
+        "end",
+    ]
 
 
 def function_ramp_run(cycles):
@@ -190,7 +205,7 @@ def function_ramp_run(cycles):
     measures.add("data_moves", f"when v(xdut.d0)=$&half cross=1 from={fall:g}n")
     measures.lines.append("let wl_to_data_ns = (data_moves - wl_closed) * 1e9")
     lines = [HEADER.rstrip(), transient(cycles, max_step_ns=MAX_STEP_NS), *supply_lines(), *measures.lines,
-             *measures.count_missing()]
+             *measures.count_missing("missing_reads")]
     return "\n".join(lines) + "\n"
 
 
@@ -206,7 +221,7 @@ def function_preset_run(cycles):
     measures.add("wlen_peak", f"max v(xdut.wlen) from=$&after_sae to={edge_ns(1) - 0.05:g}n")
     measures.lines.append("let wlen_after_read_mv = wlen_peak * 1e3")
     lines = [HEADER.rstrip(), transient(cycles, preset=True, max_step_ns=MAX_STEP_NS), *supply_lines(),
-             *measures.lines, *measures.count_missing()]
+             *measures.lines, *measures.count_missing("missing_reads")]
     return "\n".join(lines) + "\n"
 
 
