@@ -152,15 +152,18 @@ xbit7 pre_b rsel0_b rsel1_b wsel0 wsel1 d7 wen sae vdd 0 other_bit
 .csparam half={vdd/2}
 
 * Trapezoidal integration at a relative tolerance of 1e-4 keeps the split within 0.7 % of a run
-* capped at a 5 ps step, at about the CPU of gear at 3e-4, which read it 1.2 to 3.5 % high.
-* The operating point goes straight to gmin stepping, because Newton from zero never converges here
-* and source stepping alone failed on 3 of 30 mismatch samples.
-.option reltol=1e-4 noopiter klu method=trap
+* capped at a 5 ps step, at about the CPU of gear at 3e-4, which read it 1.2 to 3.5 % high. A
+* truncation error tolerance of 12 in place of 7 saves 15 % of the iterations and leaves the split
+* as close to that run.
+* Newton from zero never converges here, and gmin stepping took a third of the run, so the operating
+* point starts from every node's idle level. Regenerate the file with benches/idle.py when nodes change.
+.include sense_column_idle.inc
+.option reltol=1e-4 trtol=12 klu method=trap
 
 .control
 set num_threads=1
 save v(sae) v(sa0) v(sab0) v(sa1) v(sab1) v(xrowdec.vwl)
-let stop_level = 1.8 * half
+let stop_level = 1.2 * half
 stop when v(sae) > $&stop_level
 tran 0.5n 6n
 let sae_up = -1

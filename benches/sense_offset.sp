@@ -70,70 +70,264 @@ xciso isolate_b 0 cap_cmim w=1.1u l=1.1u
 .ic v(qb12)={vdd} v(q12)=0 v(q13)={vdd} v(qb13)=0 v(qb14)={vdd} v(q14)=0 v(q15)={vdd} v(qb15)=0
 .ic v(xsa.q)=0 v(xsa.qn)={vdd}
 
-.option reltol=1e-4 noopiter
+.include sense_offset_idle.inc
+.option reltol=1e-4 method=trap
 
 .control
 set num_threads=1
 save v(sae) v(sa) v(sab) v(xsa.qa) v(xsa.qb)
 
-* trim search over +-64 mV at the sources, 1 mV at the end
-* The pair's sources are altered in place, which saves loading the circuit again at each step.
-* The offset is taken from sa minus sab where sae crosses half supply, as the split is in the column
-* bench, so the pair's settling and the latch's kickback do not enter it.
+* search for the balance point over +-64 mV at the sources
+* Each run reads the latch's differential (qb - qa) at probe times after sae, and reads high when qb
+* ends above qa. The next input is interpolated from the two runs nearest the balance point, at the
+* latest probe where both are still in the latch's linear range, and is placed a margin past that
+* estimate, so that the search ends on two runs that decide apart and lie at most width apart.
+* The offset is taken between those two from sa minus sab where sae crosses half supply, as the
+* split is in the column bench, so the pair's settling and the latch's kickback do not enter it.
 let top = 2 * half
-* The range is off centre by half a millivolt so that no step is exactly zero, where a latch with
-* no mismatch never resolves.
-set lo = -0.064
-set hi = 0.0635
-let lo_seen = -0.064
-let hi_seen = 0.0635
-set step = 1
-repeat 7
-  let mid = ($lo + $hi) / 2
+let width = 0.1m
+let margin = 0.03m
+let reach = 64m
+let step = 8m
+let limit = 0.1 * top
+let runs = 10
+let probes = 15
+let probe_start = 0.1n
+let probe_step = 0.05n
+let inputs = vector(runs) * 0
+let seens = vector(runs) * 0
+let ends = vector(runs) * 0
+let responses = vector(runs * probes) * 0
+let count = 0
+let lo = -1
+let hi = -1
+let near = -1
+let other = -1
+let estimate = 0
+let found = 0
+let done = 0
+let fraction = 0.5
+* The first input is off centre by a quarter millivolt so that a latch with no mismatch does not
+* start at its balance point, where it never resolves.
+let mid = -0.25m
+
+while count < runs
   let bl_level = top + mid * (mid lt 0)
   let blb_level = top - mid * (mid gt 0)
   alter @vbl[pwl] = [ 0 $&top 0.3n $&top 0.5n $&bl_level ]
   alter @vblb[pwl] = [ 0 $&top 0.3n $&top 0.5n $&blb_level ]
-  tran 0.05n 8.25n 0 0.2n
+  tran 0.05n 3.5n 0 0.2n
 
   let fired = -1
   meas tran fired when v(sae)=$&half rise=1
   if fired < 0
-    echo "error: sae never rose at step $step"
+    echo "error: sae never rose in run $&count"
+    quit 1
+  end
+  if fired + probe_start + probes * probe_step > time[length(time) - 1]
+    echo "error: run $&count ends before its last probe"
     quit 1
   end
   meas tran sa_fired find v(sa) at=$&fired
   meas tran sab_fired find v(sab) at=$&fired
-  let seen = sa_fired - sab_fired
+  let inputs[count] = mid
+  let seens[count] = sa_fired - sab_fired
+  let latch = v(xsa.qb) - v(xsa.qa)
+  let ends[count] = latch[length(latch) - 1]
+  let k = 0
+  while k < probes
+    let at = fired + probe_start + k * probe_step
+    let below = floor(mean(time lt at) * length(time) + 0.5) - 1
+    let responses[count * probes + k] = latch[below] + (latch[below + 1] - latch[below]) * (at - time[below]) / (time[below + 1] - time[below])
+    let k = k + 1
+  end
+  destroy all
+  let count = count + 1
+  let last = count - 1
 
-  let last = length(time) - 1
-  let level = v(xsa.qb)[last] - v(xsa.qa)[last]
-  * Once the sense nodes are isolated the input pair runs out of charge, and a step within a
-  * millivolt of the offset can leave the latch still parting at the end. The side it leans to
-  * is the decision then, and only a latch that has not moved at all is an error.
-  if abs(level) < 1e-3
-    echo "error: latch not resolved at step $step"
+  * A latch that has not moved at all is an error. One that has moved by a little has an input
+  * within a few microvolts of its balance point, and the side it leans to decides the run.
+  if abs(ends[last]) < 1u
+    echo "error: latch not resolved in run $&last"
     quit 1
   end
-  if level > 0
-    set hi = "$&mid"
-    let hi_seen = seen
-  else
-    set lo = "$&mid"
-    let lo_seen = seen
+  if inputs[last] >= reach
+    if ends[last] < 0
+      echo "error: offset beyond the search range"
+      quit 1
+    end
   end
-  let next = $step + 1
-  set step = "$&next"
-  destroy all
+  if inputs[last] <= -reach
+    if ends[last] > 0
+      echo "error: offset beyond the search range"
+      quit 1
+    end
+  end
+
+  * bracket: the highest input read low and the lowest read high
+  let lo = -1
+  let hi = -1
+  let i = 0
+  while i < count
+    if ends[i] < 0
+      if lo < 0
+        let lo = i
+      else
+        if inputs[i] > inputs[lo]
+          let lo = i
+        end
+      end
+    else
+      if hi < 0
+        let hi = i
+      else
+        if inputs[i] < inputs[hi]
+          let hi = i
+        end
+      end
+    end
+    let i = i + 1
+  end
+
+  * pair to interpolate: the bracket once it is narrow, else the two runs nearest the last estimate
+  let near = -1
+  let other = -1
+  if lo >= 0
+    if hi >= 0
+      if inputs[hi] - inputs[lo] <= width
+        let done = 1
+        let near = lo
+        let other = hi
+      end
+    end
+  end
+  if done < 1
+    if found < 1
+      let estimate = mid
+    end
+    let i = 0
+    while i < count
+      if near < 0
+        let near = i
+      else
+        if abs(inputs[i] - estimate) < abs(inputs[near] - estimate)
+          let near = i
+        end
+      end
+      let i = i + 1
+    end
+    let i = 0
+    while i < count
+      if i ne near
+        if other < 0
+          let other = i
+        else
+          if abs(inputs[i] - estimate) < abs(inputs[other] - estimate)
+            let other = i
+          end
+        end
+      end
+      let i = i + 1
+    end
+  end
+
+  * estimate at the latest probe in the linear range
+  let found = 0
+  if other >= 0
+    let span = inputs[other] - inputs[near]
+    let k = probes - 1
+    if span eq 0
+      let k = -1
+    end
+    while k >= 0
+      let near_response = responses[near * probes + k]
+      let other_response = responses[other * probes + k]
+      let rise = other_response - near_response
+      let gain = rise / span
+      if abs(near_response) <= limit
+        if abs(other_response) <= limit
+          if gain > 0
+            if abs(rise) >= 1m
+              let estimate = inputs[near] - near_response / gain
+              let found = 1
+              break
+            end
+          end
+        end
+      end
+      let k = k - 1
+    end
+  end
+
+  if done > 0
+    if found > 0
+      let fraction = (estimate - inputs[lo]) / (inputs[hi] - inputs[lo])
+      let fraction = fraction * (fraction gt 0) * (fraction lt 1) + (fraction ge 1)
+    end
+    break
+  end
+
+  * An estimate on the wrong side of a run moves just inside the bracket, and one beyond a run
+  * with nothing past it is dropped for a step.
+  if found > 0
+    if lo >= 0
+      if estimate <= inputs[lo]
+        let estimate = inputs[lo] + margin
+        let found = hi ge 0
+      end
+    end
+    if hi >= 0
+      if estimate >= inputs[hi]
+        let estimate = inputs[hi] - margin
+        let found = lo ge 0
+      end
+    end
+  end
+
+  * next input: past the estimate as seen from the nearest run, inside the bracket
+  if found > 0
+    let n = 0
+    let i = 1
+    while i < count
+      if abs(inputs[i] - estimate) < abs(inputs[n] - estimate)
+        let n = i
+      end
+      let i = i + 1
+    end
+    let side = (estimate ge inputs[n]) - (estimate lt inputs[n])
+    let mid = estimate + side * margin
+    if lo >= 0
+      if mid <= inputs[lo]
+        let mid = (estimate + inputs[lo]) / 2
+      end
+    end
+    if hi >= 0
+      if mid >= inputs[hi]
+        let mid = (estimate + inputs[hi]) / 2
+      end
+    end
+  else
+    if lo >= 0
+      if hi >= 0
+        let mid = (inputs[lo] + inputs[hi]) / 2
+      else
+        let mid = inputs[lo] + step
+      end
+    else
+      let mid = inputs[hi] - step
+    end
+    let step = 2 * step
+  end
+  let mid = mid * (abs(mid) le reach) + reach * (mid gt reach) - reach * (mid lt -reach)
 end
 
-let centre = 1000 * ($lo + $hi) / 2
-if abs(centre) > 63
-  echo "error: offset beyond the search range"
+if done < 1
+  echo "error: offset search not within $&width V after $&count runs"
   quit 1
 end
-let offset = -1000 * (lo_seen + hi_seen) / 2
-let resolution = 1000 * (hi_seen - lo_seen)
+let offset = -1000 * (seens[lo] + fraction * (seens[hi] - seens[lo]))
+let resolution = 1000 * (seens[hi] - seens[lo])
+echo "offset_runs = $&count"
 echo "offset_resolution_mv = $&resolution"
 echo "offset_mv = $&offset"
 .endc

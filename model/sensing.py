@@ -570,11 +570,10 @@ def sensing_terms(folder, header, netlist):
 
 # trim search check
 
-def trim_offset(folder, header, netlist, name, alters=(), steps=10):
+def trim_offset(folder, header, netlist, name, alters=()):
     text = runnable(OFFSET_DECK, header, netlist)
-    if text.count("repeat 7") != 1 or text.count("set num_threads=1") != 1:
-        raise SensingError(f"{OFFSET_DECK.name}: no single seven-step search to lengthen")
-    text = text.replace("repeat 7", f"repeat {steps}")
+    if text.count("set num_threads=1") != 1:
+        raise SensingError(f"{OFFSET_DECK.name}: no single control block to add the steps to")
     text = text.replace("set num_threads=1", "\n".join(["set num_threads=1", *alters]))
     log, cpu = simulate(folder, name, text)
     try:
