@@ -233,7 +233,8 @@ Operating point of the sense decks
 
 With the cells and latches set by ``.ic`` at full supply, the operating point of the column deck
 failed by source stepping on three of 30 samples at tt ("transient op failed, timestep too
-small"). Both sense decks now use gmin stepping, which costs about 2.5 s a run.
+small"). Both sense decks now use gmin stepping, which costs about 2.5 s a run. The idle levels
+described under Sense bench operating point and offset search later replaced the stepping.
 
 Write margin through the real driver
 ------------------------------------
@@ -277,7 +278,8 @@ first step, which was exactly zero, and a step within a millivolt of the offset 
 parting 1.26 ns after SAE. 30 of 30 samples at sf stopped with "latch not resolved". The search
 range is now off centre by half a millivolt, each step runs for 8.25 ns, and the side the latch
 leans to decides the step unless it has not moved at all. An early stop on a resolved latch also
-left one step of two samples at ss with a single time point, and was removed.
+left one step of two samples at ss with a single time point, and was removed. The interpolated
+search described under Sense bench operating point and offset search later replaced this one.
 
 Supply ramp of the bench buffers
 --------------------------------
@@ -509,3 +511,144 @@ signoff/alpzet.toml access --corner ff --at vdd=1.32 --at temp=-20`` on commit 9
 1.0 ns in the SDC would have let the flow pass a hold path that the macro breaks. The datasheet now
 gives DOUT held 0.7 ns after CLK, and both the SDC and the Verilog model's ``DOUT_CHANGE_NS`` use
 that figure.
+
+Sense bench operating point and offset search
+---------------------------------------------
+
+A sense run at sf took 17.7 s of CPU (``signoff sim signoff/alpzet.toml sense --corner sf
+--samples 30 -j 3`` on commit 5632bdb, 530.5 s for the 30 runs beside other work), and most of it
+was not the column's read. The column deck spent about a third of its time in gmin stepping after
+Newton from zero gave up, and the offset deck ran seven transients of 8.25 ns, each from its own
+stepped operating point. Three changes were made, none to the circuits or the stimulus.
+
+- Each sense deck includes its idle levels (``benches/sense_column_idle.inc`` and
+  ``benches/sense_offset_idle.inc``), a ``.nodeset`` for every node at 0, VDD or a share of VDD,
+  written by ``benches/idle.py`` from the deck's own operating point at tt without mismatch. On the
+  first mismatch sample of each corner the column's operating point then took 12 to 15 Newton
+  iterations instead of 250 to 280, and every node landed within 0.1 mV of the stepped solution,
+  since ``.ic`` still sets the cells and latches.
+  ``benches/sense.py`` reads the operating point that ngspice prints ahead of every transient and
+  fails the run when a node idle at a rail is more than 20 % of VDD from it, as a latch left
+  metastable would be. A node of the file that the circuit lacks, or an operating point that fell
+  back to stepping, is printed as a note, because either costs time only.
+- The offset search reads the latch's differential (qb - qa) at 15 probe times from 0.1 to 0.8 ns
+  after SAE in every run. It interpolates the balance point from the two runs nearest it, at the
+  latest probe where both are within 10 % of VDD, and places the next input 0.03 mV past that
+  estimate. It ends when two runs that decide apart lie within 0.1 mV, and takes the offset between
+  them. Each run is 3.5 ns long, with trapezoidal integration. Over the 150 samples of the five
+  corners the search took 4 to 7 runs, 5.1 on average, and ended within 0.1 mV, against seven runs
+  and about 1 mV before.
+- The column deck stops once SAE has passed 60 % of VDD instead of 90 %, and runs at a truncation
+  error tolerance (``trtol``) of 12 instead of 7, which takes about 15 % fewer iterations.
+
+The old decks (commit 5632bdb) and the new (commit 990e488) were run by hand side by side on the
+same three mismatch samples at sf, each set one ngspice at a time, three times over, on a machine
+that other work kept at a load of 8 to 11 on 8 cores. The old set took 152.5 s of CPU and the new
+81.9 s (``/usr/bin/time``), a ratio of 0.54 (0.52, 0.54 and 0.55 in the three pairs). The column
+deck took 0.59 of its former CPU and the offset deck 0.42. Through ``signoff sim`` with 30 samples
+three at a time, a run took 9.5 s at sf against 17.7 s, and 9.6 s at tt against 17.0 s. Half of
+the old CPU was not reached: expanding the column deck's subcircuits costs about 2.5 s of every run,
+because each kit device carries its own model cards, and the column's read takes about 5 s more.
+
+The figures below are from ``signoff sim signoff/alpzet.toml sense --corner X --samples 30 -j 3``
+on commit 990e488 (new) and on 5632bdb (old, at sf and tt), with the extracted cell and the
+schematic periphery. The old figures at sf and tt equal those of the CI run of 5f1057e to the
+precision printed in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Split 0, split 1 (mV)
+     - SAE (ns)
+     - Offset mean, sigma (mV)
+     - Sense rows' sigma/mean, 0 and 1
+   * - tt, old
+     - 317.1, 319.3
+     - 2.5945
+     - -1.11, 7.02
+     - 0.0681, 0.0941
+   * - tt, new
+     - 318.3, 320.4
+     - 2.5957
+     - -1.12, 7.02
+     - 0.0679, 0.0931
+   * - sf, old
+     - 257.8, 260.3
+     - 2.8409
+     - -1.07, 6.87
+     - 0.0878, 0.1187
+   * - sf, new
+     - 257.8, 260.3
+     - 2.8425
+     - -1.08, 6.85
+     - 0.0887, 0.1194
+   * - ss, new
+     - 275.1, 277.3
+     - 3.1914
+     - -0.91, 6.93
+     - 0.0760, 0.1059
+   * - ff, new
+     - 357.9, 360.0
+     - 2.2695
+     - -1.57, 7.32
+     - 0.0604, 0.0846
+   * - fs, new
+     - 304.2, 305.5
+     - 2.8853
+     - -1.11, 7.07
+     - 0.0701, 0.0931
+
+Sample by sample at sf, the split moved by 0.0 mV on average (0.95 mV rms, at most 2.2 mV), SAE by
+1.6 ps later, and the offset by 0.0 mV (0.28 mV rms, the old search's quantisation). At tt the split
+rose by 1.16 mV on average (0.36 %, 1.0 mV rms) and SAE by 1.2 ps, both from the truncation
+tolerance. Against the CI run the new split means differ by 1.2 mV at most (tt), and the sense Z of
+each corner by about 1.3 % at most (reading a 1 at tt and fs, 10.74 against 10.6), all well inside
+the 30 samples' own scatter.
+
+The model bench at sf (``signoff sim signoff/alpzet.toml model --corner sf``, 5632bdb against
+990e488) builds its sensing decks from the same files. Its split went from 260.117 to 260.997 mV
+with the truncation tolerance, the split's sigma from 16.66 to 16.73 mV, the offset sigma from
+4.298 to 4.355 mV and the noise estimate from 0.264 to 0.256 mV with the offset deck's change from
+Gear to trapezoidal integration, and its sensing Z from 15.11 to 15.10. Its sensing half took
+30.4 and 34.2 s of CPU in two runs, against 49.7 s.
+
+The offset is read from sa minus sab where SAE crosses half supply, and that reading moves by about
+0.1 mV with a run's time steps: at one sample at fs the same input read 0.13 mV apart in runs of
+3.5 and 8.25 ns. On three samples at each corner the new search agreed with a 14-step bisection of
+8.25 ns runs at the same integration within 0.03 mV on 14 samples and 0.17 mV on that one. A row that needs the offset to
+0.12 mV has to take this into account.
+
+Offset search past its bracket
+------------------------------
+
+The first interpolated search bisected the bracket whenever an estimate drawn with a run far from
+the balance point fell outside it, and took up to eight runs at tt and ff. The early probes that
+such a pair is limited to carry the latch's kickback, which pulls the estimate by tenths of a
+millivolt.
+An estimate past a run now moves 0.03 mV inside the bracket next to that run, and the search took
+4.7 runs on average on the same 15 samples.
+
+Control language in the offset search
+-------------------------------------
+
+``!=`` is no comparison in ngspice's control language, so the loop that picks the second run
+nearest the estimate never matched, every step fell back to doubling and bisection, and three
+samples at sf took nine runs each; ``ne`` is used. A vector first made by ``let`` after a transient
+belongs to that transient's plot and goes with ``destroy all``, so the search makes its records
+before the first run. There is no ``sgn`` function.
+
+Idle levels on part of the nodes
+--------------------------------
+
+Nodesets on the 565 nodes of the column deck that idle at a rail still took 36 to 46 Newton
+iterations, at about 50 ms each, and nodesets on the top-level nodes alone left the operating
+point to gmin stepping at all four corners tried. Every node is listed now.
+
+Looser integration of the sense decks
+-------------------------------------
+
+On two samples at each corner, a truncation error tolerance of 14 in the column deck (the same
+steps as a relative tolerance of 2e-4) took 20 % fewer iterations than 7 but made SAE 4 ps late on
+average, and 20 made it 8 ps late. 12 is used. In the offset deck a tolerance of 12 saved 6 % of
+the CPU and moved the offset up to 0.28 mV from the bisection, so the offset deck keeps 7.

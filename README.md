@@ -249,7 +249,7 @@ machine, so the budget stands unmet as measured.
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
 | function | 5 corners, two halves each | 720 to 808 s a half | by hand on the netlists of `signoff sim` of commit b4c7df9 with the slow inverters of 47642e0, ten runs at once on eight cores |
-| sense | 150 samples | 16.7 s | `signoff sim` at sf, 30 samples two at a time beside other runs |
+| sense | 150 samples | 9.5 s (17.7 s on 5632bdb) | `signoff sim` at sf on 990e488 and on 5632bdb, 30 samples three at a time beside other runs; side by side by hand on three samples the new decks took 0.54 of the old CPU (design notes, Sense bench operating point and offset search) |
 | access | 5 | 119 s | by hand at ss on the netlists of `signoff sim`, beside other runs |
 | power | 1 | 132 s | `signoff sim` at tt |
 | leakage | 7 (1 nominal, 6 samples) | 27 s | by hand at ff, 1.32 V, 110 C |
