@@ -3,10 +3,11 @@ checkerboard preset by .ic, its inverse written over it and read back at 100 MHz
 .include bench_cells.sp
 .include stimulus/function_preset_sources.inc
 .include macro_dut.inc
-* A truncation error tolerance of 10 against the default 7 takes 4 to 13 % fewer iterations with
-* every bit the same. Trapezoidal integration, and a tolerance of 14, stopped halves at ss and sf
-* with a timestep too small at the clock's input buffer.
-.option klu trtol=10
+* Trapezoidal integration takes about a fifth fewer iterations than gear, and a truncation error
+* tolerance of 10 against the default 7 a further 4 to 13 %, with every bit the same at every
+* corner. A relative tolerance of 2e-3 or a charge tolerance of 2e-14 on top stopped halves with a
+* timestep too small at the clock's input buffer.
+.option klu trtol=10 method=trap
 
 * the leakage bench's standby state: checkerboard in every cell, 0 in every output latch
 .include stimulus/leakage_state.inc

@@ -676,3 +676,67 @@ On two samples at each corner, a truncation error tolerance of 14 in the column 
 steps as a relative tolerance of 2e-4) took 20 % fewer iterations than 7 but made SAE 4 ps late on
 average, and 20 made it 8 ps late. 12 is used. In the offset deck a tolerance of 12 saved 6 % of
 the CPU and moved the offset up to 0.28 mV from the bisection, so the offset deck keeps 7.
+
+Function bench integration
+--------------------------
+
+Each half of the function bench spends 86 % of its time evaluating the PSP devices, at 4.6 to 5.5
+Newton iterations a time point, so only fewer time points or fewer iterations help. The circuit's
+own activity sets the time points: within each cycle about 55 accepted points fall in the 3 ns
+after the inputs change and CLK rises, and about 50 in the 4 ns after CLK falls, where precharge,
+the opening latches and the inputs inverted after their hold window ripple through the decoder.
+Each 0.1 ns input or clock edge restarts the step at 10 ps, but smooth edges had already left the
+iteration count as it was. The first 110 ns of the ramp half at ss (writes only, 7,081
+iterations with the deck of commit 5632bdb) were used to sort the levers, each run by hand on the
+netlists of ``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting on top of the deck
+     - Iterations, first 110 ns at ss
+     - Whole halves
+   * - ``itl4=40``, ``bypass=1``, ``maxord=3``
+     - 7,081 each, no change
+     -
+   * - a 1 ns maximum step
+     - 7,006
+     -
+   * - ``chgtol=2e-14``
+     - 6,320
+     -
+   * - ``reltol=2e-3``
+     - 5,877
+     - both halves at ss with every bit right, 38,064 and 38,490 iterations
+   * - inputs changing only at the start of their setup window
+     - 5,755
+     - not run: it drops the hold-time check of every access
+   * - ``method=trap``
+     - 5,794
+     - all ten halves with every bit right (below)
+   * - ``method=trap chgtol=2e-14``
+     - 5,263
+     - both halves at ss right, 33,040 and 33,572 iterations; the preset half at ff stopped at 505 ns
+       with a timestep too small at ``xclk.mid``
+   * - ``method=trap reltol=1.5e-3``
+     - 6,059
+     -
+   * - ``method=trap reltol=2e-3``
+     - stopped at 41.1 ns at ``xctrl.clk_b``
+     -
+   * - ``reltol=2e-3 chgtol=2e-14``
+     - stopped at 51.2 ns at ``xclk.mid``
+     -
+
+The stop of the trapezoidal run at 41.1 ns can be had in a minute, and it does not depend on the
+step: the step fell to 6e-22 s at the same time with KLU or the sparse solver, with ``itl4`` at 50,
+with ``gmin`` at 1e-15, ``abstol`` at 1e-8 and ``vntol`` at 1e-3 (which moved the node named to
+``clk``). Its cause is still not known. Trapezoidal integration alone is used. Run side by side at
+ss on one machine (commit 5632bdb's netlists, one thread each, four runs at once), the old ramp
+half took 754.0 s of CPU and 45,427 iterations and the new one 610.1 s and 36,927 (0.81), and the
+preset half 765.1 s and 46,078 against 601.9 s and 36,697 (0.79), so the pair takes 0.80 of its
+old CPU, short of the 0.75 aimed at. Every bit was right in both. ``wl_to_data_ns`` moved from
+0.809 to 0.774 ns, and ``wlen_after_read_mv`` from 3.86 to 9.83 mV, where the preset half's first
+21 ns with a 5 ps maximum step gave 6.00 mV with either method. The trapezoidal rule rings on
+``wlen`` just after sense enable, so the row that holds this peak under 100 mV is read about 4 mV
+pessimistic.
