@@ -7,7 +7,7 @@ GENERATED := spice/alpzet_array.sp benches/stimulus benches/array_leakage_state.
 CROSSING_BENCHES := snm write sense access leakage
 CROSSING_CORNERS := ss_cold ff_hot_low ss_bcs ff_wcs
 
-.PHONY: all netlists layout plots check-generated pytest rules signoff test crossings slice bist flow clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
+.PHONY: all netlists layout plots check-generated pytest rules signoff test crossings slice bist flow idle clean $(BENCHES:%=bench-%) $(CROSSING_BENCHES:%=crossing-%)
 
 # every bench once at the typical corner, side by side; each signoff sim keeps its own run folder
 all: netlists layout
@@ -80,6 +80,17 @@ $(CROSSING_BENCHES:%=crossing-%): crossing-%:
 # CPU time of ten clock cycles of the function bench at ss on one thread, and the projected run
 slice: netlists
 	$(PYTHON) benches/time_slice.py --corner ss
+
+# idle levels of the two sense decks from their own operating points at tt, after a change to the circuits;
+# a stale file can stop the column deck at its check, so each deck's file is written from its own run
+IDLE_RUN := build/idle/spec/sense/tt
+idle: layout
+	@mkdir -p build
+	-signoff sim $(CONFIG) sense --corner tt --samples 0 --out build/idle > build/idle.log 2>&1
+	$(PYTHON) benches/idle.py $(IDLE_RUN)/sense_column.log benches/sense_column_idle.inc
+	-signoff sim $(CONFIG) sense --corner tt --samples 0 --out build/idle > build/idle.log 2>&1
+	$(PYTHON) benches/idle.py $(IDLE_RUN)/sense_offset.log benches/sense_offset_idle.inc
+	signoff sim $(CONFIG) sense --corner tt --samples 0 --out build/idle > build/idle.log 2>&1 || { cat build/idle.log; exit 1; }
 
 # the march c- bench and the reset test in icarus, once each; logs in build/bist and build/bist_reset
 bist:
