@@ -103,16 +103,15 @@ at every corner, with 100 ps edges through a two-inverter driver. The access tim
 the supply, and the DOUT hold where an output that reads the opposite value has left its rail by
 10 % of the supply. DOUT changes only on a read.
 
-The access bench prints the hold as ``access.dout_hold_ns`` at 1.08 V at every corner of CI (1.266 ns
-at ff to 1.982 ns at ss). It is shortest at the fast corner's own 1.32 V, where it was 0.844 ns in a
-run outside CI (``signoff sim signoff/alpzet.toml access --corner ff --at vdd=1.32 --at temp=-20`` on
-commit 9ec4048, extracted array, schematic periphery), so 0.7 ns is given with 0.14 ns to spare. No
-row of the specification holds the figure.
+The access bench prints the hold as ``access.dout_hold_ns`` at 1.08 V at every corner of CI. It is
+shortest at the fast corner's own 1.32 V and -20 C, where the project row ``dout_hold`` holds it to
+0.7 ns at least in every CI run (0.844 ns in the CI run named under Results, extracted array,
+schematic periphery).
 
 Results
 -------
 
-All figures are from the CI run of 2026-12-26 on commit 5f1057e (``signoff run`` of
+All figures are from the CI run of 2026-12-26 on commit 67a8bf0 (``signoff run`` of
 ``signoff/alpzet.toml`` and ``signoff/alpzet_core.toml`` in ``.ci/run``, its ``spec/table.md`` and
 ``values.csv``). The bit cell and the array are the extracted layouts, capacitance only, and the
 periphery is its schematic with estimated wire loads. The model's figures come from the error model,
@@ -129,7 +128,7 @@ project's own, tighter or additional.
    "write_margin", "250 mV at least", "275.0 mV", "sf, 1.08 V, -20 C", "extracted cell, schematic driver and mux"
    "write_margin_crossings (project row)", "250 mV at least", "280.4 mV", "ss, 1.08 V, -20 C", "as write_margin"
    "write_margin_z_q0, q1 (project rows, 50 samples)", "sigma/mean 0.1694 at most", "0.0695, 0.0814", "sf, 1.08 V, -20 C", "as write_margin"
-   "sense_margin_z0, z1, 30 samples", "sigma/mean 0.1694 at most", "0.0878, 0.1187", "sf, 1.08 V, -20 C", "extracted cells, schematic periphery"
+   "sense_margin_z0, z1, 30 samples", "sigma/mean 0.1694 at most", "0.0887, 0.1194", "sf, 1.08 V, -20 C", "extracted cells, schematic periphery"
    "access, 15 fF", "4 ns at most", "2.184 ns", "ss, 1.08 V, 110 C", "extracted array, schematic periphery"
    "access_stretch", "2.5 ns at most (stretch)", "2.184 ns", "ss, 1.08 V, 110 C", "as access"
    "read_high_bitline (project row)", "90 % of VDD at least", "98.3 %", "fs, 1.08 V, 110 C", "as access"
@@ -141,10 +140,11 @@ project's own, tighter or additional.
    "standby_leakage_mismatch (project row, each of 6 samples)", "10 nA at most", "9.696 nA (samples 9.474 to 9.696)", "ff, 1.32 V, 110 C", "as access"
    "power, 100 MHz, alternating reads and writes", "0.5 mW at most", "0.2273 mW", "tt, 1.2 V, 27 C", "as access"
    "function_typical, function: wrong bits of 512", "0", "0 at every corner", "all five corners", "as access"
-   "write_close_before_data (project row)", "0 ns at least", "0.327 ns", "ff, 1.32 V, -20 C", "as access"
-   "read_then_write_no_wordline (project row)", "100 mV at most", "6.4 mV", "ff, 1.32 V, -20 C", "as access"
+   "write_close_before_data (project row)", "0 ns at least", "0.315 ns", "ff, 1.32 V, -20 C", "as access"
+   "read_then_write_no_wordline (project row)", "100 mV at most", "9.8 mV", "ss, 1.08 V, 110 C", "as access"
+   "dout_hold (project row)", "0.7 ns at least", "0.844 ns", "ff, 1.32 V, -20 C", "as access"
    "model_snm_agreement", "10 mV at most", "1.75 mV", "ss, 1.08 V, 110 C", "error model, butterflies of the extracted cell"
-   "model_vmin_stretch", "0.85 V at most (stretch)", "0.412 V (0.338 V from the fit alone)", "ss", "error model, refined below the fit, from ``signoff sim`` on commit fe4767d"
+   "model_vmin_stretch", "0.85 V at most (stretch)", "0.412 V (0.338 V from the fit alone)", "ss", "error model, refined below the fit"
    "bist_bench: bench errors", "0", "0", "", "Icarus, controller RTL against the Verilog model"
    "bist_reset: unknown outputs after reset", "0", "0", "", "Icarus, controller RTL"
    "bist_route: detailed-route violations", "0", "0", "", "stock OpenROAD flow"
@@ -161,7 +161,8 @@ that starts with "tool:". signoff voids a command bench that reads no netlist, a
 rule script measures the drawn GDS, which no netlist describes. ``make rules`` runs that script
 with ``--check`` on both drawn cells as part of ``make test`` and stands in for the four rows, so
 CI fails on any violation. The run ended SIGNOFF PASS on ``signoff/alpzet.toml`` and SIGNOFF OPEN
-on ``signoff/alpzet_core.toml``, open only on those four rows.
+on ``signoff/alpzet_core.toml``, open only on those four rows and on the three leakage rows of the
+column mux, write driver and sense amplifier, which come with the drawn bit slice.
 
 The four planted faults were each caught in the same run. A write-driver footer made too narrow
 fails write_margin, a pull-up contact left out of the drawn cell fails LVS, a bit cell pull-down

@@ -8,7 +8,9 @@ cases (S1 to S3). The first-cut macro was then reviewed by reading its netlists 
 benches (V1 to V9), and the repairs and the drawing plan by reading alone (W1 to W5). The drawn core
 was reviewed by a clean-clone CI run and by ``signoff sim`` runs with extra probes and with the
 kit's mismatch models (X1 to X3), and its repair plan by reading the netlists and running single
-devices and benches in a copy (Y1 to Y5). Each table keeps a finding with its severity, the fix,
+devices and benches in a copy (Y1 to Y5). The macro with its error model and self-test was reviewed
+by a clean-clone CI run and ``signoff sim`` runs (Z1 to Z5), and the plan for the drawn bit slice
+by reading (P1 to P5). Each table keeps a finding with its severity, the fix,
 and the test or run that covers it. The runs of the first two tables were ``signoff`` runs on the
 schematic. The runs named in the last three are on the extracted cell and array with the schematic
 periphery unless they say otherwise, and the figures of
@@ -400,3 +402,79 @@ Review of the drawn core
        leakage deck's 1 ns (75 %, the same figure). The CI run of 47642e0 held to two cores used
        189.5 CPU-min in 95.1 min.
      - CI's CPU printed by ``.ci/run``; a run of ``.ci/run`` held to two cores, in the README.
+
+Review of the model and the self-test
+-------------------------------------
+
+The macro with its error model, self-test controller and Verilog model was reviewed by a
+clean-clone CI run, by a self-test bench kept outside the project, by reading, and by ``signoff
+sim`` runs of the leakage bench with twenty mismatch samples and of the snm bench with fifty at ss
+and low supply (Z1 to Z5). Its plan for the drawn bit slice was then read against the array's
+labels, the model's device grouping and the offset deck (P1 to P5). P1 to P4 belong to the drawn
+slice and are covered when it is drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 30 28 28
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - Z1
+     - high
+     - CI took 294 CPU-min on one host and 141.1 min held to two cores, past CI's 120. The
+       function bench's ten halves were about 180 CPU-min and the sense bench's 150 runs about 70,
+       most of each sense run in parsing, a stepped operating point and a seven-step offset search.
+     - The function halves use trapezoidal integration (0.80 of the old CPU side by side at ss,
+       every bit right at every corner). The sense decks start from their idle levels and search the
+       offset by interpolation (0.54 side by side at sf). Both score in loops of the control
+       language. Design notes, Function bench integration and Sense bench operating point and offset
+       search.
+     - CI's CPU printed by ``.ci/run`` and a run held to two cores, in the README.
+   * - Z2
+     - high
+     - Twenty fixed-seed samples of standby at ff, 1.32 V, 110 C gave 9.33 to 9.93 nA a bit (mean
+       9.59, sigma 0.17), so about one macro in 140 would miss the specification's 10 nA.
+     - The slow input stages of the control block take their delay from long pmos and minimum
+       nmos, the address and data latch outputs have 0.30 um pull-ups and the latch-enable gate's
+       keep-closed pull-ups 0.35 um. Standby fell from 8.903 to 8.475 nA a bit on nominal devices,
+       and twenty samples from 8.822 to 9.431 nA a bit (mean 9.133, sigma 0.163). The 8.0 nA aimed
+       at was missed after three recorded attempts, each of which failed the function bench at ff
+       (design notes, Standby leakage cut for the mismatch margin).
+     - ``standby_leakage`` and ``standby_leakage_mismatch`` in CI; twenty-sample runs before and
+       after, in the README.
+   * - Z3
+     - medium
+     - The model's VMIN at ss, 0.338 V, comes from a line fitted at 0.9 and 1.32 V that overstates
+       SNM at low supply, with a first-order sigma under the sampled one; direct runs put it near
+       0.44 to 0.49 V.
+     - Eq. 8 from the fit is kept as ``vmin_linear_v``, and VMIN is refined with butterflies and
+       one-sigma steps at the estimate until it moves less than 10 mV, then again with sigma from
+       32 fixed-seed samples at the low point (0.412 V at ss).
+     - ``model_vmin_stretch`` on ``vmin_v``; tests with a bending SNM and a refinement that never
+       settles; a 300-sample snm run at 0.4115 V at ss gave Z 5.19 and 5.28 (README, Error model).
+   * - Z4
+     - medium
+     - The 0.7 ns DOUT hold of the datasheet, the Verilog model and the self-test's SDC was measured
+       once outside CI.
+     - Project row ``dout_hold`` on ``access.dout_hold_ns``, at least 0.7 ns at ff at its own
+       1.32 V and -20 C.
+     - The row in CI.
+   * - Z5
+     - low
+     - The note on ``array_leakage_budget`` gave the first cut's periphery split.
+     - The note gives the measured split.
+     - Reading of ``signoff/alpzet_core.toml``.
+   * - P5
+     - medium
+     - 8.0 nA a bit needs about 231 nA cut from the periphery's 1,004 nA, and little of the sense
+       amplifiers and write drivers is off the access path; dummies beside the sense amplifier's
+       input pair with their outer diffusion on vss would add about 168 nA.
+     - The cut was listed by block before the change (control 395 to 286 nA, the rest unchanged).
+       What the periphery still draws is on the access path (DOUT drivers 81 nA, the sense
+       amplifiers' set and reset buffers 87 nA and tails 77 nA, the wordline header 43 nA, the
+       decoder's enable buffer 41 nA). No dummy was added beside the input pair, so the sense
+       amplifiers keep their 307 nA.
+     - ``standby_leakage_mismatch``; the slice's ``sense_leakage`` row when the slice is drawn.

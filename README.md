@@ -33,9 +33,9 @@ macro's view for system simulation.
 
 ## Results
 
-Every figure below comes from the CI run of 2026-12-26 on commit 5f1057e (`.ci/run` on a clean
+Every figure below comes from the CI run of 2026-12-26 on commit 67a8bf0 (`.ci/run` on a clean
 clone with an empty HOME, held to two cores with `taskset -c 0,1`, which ran `signoff run` on both
-configurations; its `spec/table.md`, `values.csv` and run logs). The bit cell and the array are the
+configurations; its `spec/table.md`, `values.csv` and run logs), except where a row names another run. The bit cell and the array are the
 extracted layouts (capacitance only) in every bench, and the periphery blocks (row decoder, column
 mux, write driver, sense amplifier, delay and control) are their schematics, with an estimated wire
 capacitance on every line that leaves its block. signoff marks a row "met on the schematic" when
@@ -43,9 +43,12 @@ any block of its bench is a schematic. The model rows come from the error model 
 which simulates the extracted cell and the sense path at each corner. The self-test rows come from
 Icarus (the controller's RTL against the Verilog model) and from the stock OpenROAD flow, routed and
 timed at the slow and fast standard-cell corners. The run ended SIGNOFF PASS on
-signoff/alpzet.toml and SIGNOFF OPEN on signoff/alpzet_core.toml, open only on its four rule rows in
-signoff/pending. The figures of the results, corner and model tables below were read from this run's
-logs and equal those of the CI run of 47642e0 at the precision printed.
+signoff/alpzet.toml and SIGNOFF OPEN on signoff/alpzet_core.toml, open only on its four rule rows
+and the three rows of the undrawn bit slice in signoff/pending. The circuits are those of the CI run
+of 5f1057e. The function halves now integrate by the trapezoidal rule and the sense decks start
+from their idle levels with an interpolated offset search, which moved the function and sense
+figures named below (design notes, Function bench integration, and Sense bench operating point and
+offset search). Every other figure equals that run's at the precision printed.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -55,7 +58,7 @@ logs and equal those of the CI run of 47642e0 at the precision printed.
 | write_margin | at least 250 mV | 275.0 mV | sf, 1.08 V, -20 C | extracted cell, schematic driver and mux | met |
 | write_margin_crossings (project row) | at least 250 mV | 280.4 mV | ss, 1.08 V, -20 C | as write_margin | met |
 | write_margin_z_q0, q1 (project rows, 50 samples) | sigma/mean at most 0.1694 | 0.0695, 0.0814 | sf, 1.08 V | as write_margin | met |
-| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.0878, 0.1187 | sf, 1.08 V, -20 C | extracted cells, schematic periphery | met |
+| sense_margin_z0, z1 (30 samples) | sigma/mean at most 0.1694 | 0.0887, 0.1194 | sf, 1.08 V, -20 C | extracted cells, schematic periphery | met |
 | access | at most 4 ns | 2.184 ns | ss, 1.08 V, 110 C | extracted array, schematic periphery | met |
 | access_stretch | at most 2.5 ns | 2.184 ns | ss, 1.08 V, 110 C | as access | met (stretch) |
 | read_high_bitline (project row) | at least 90 % of VDD | 98.3 % | fs, 1.08 V | as access | met |
@@ -67,10 +70,11 @@ logs and equal those of the CI run of 47642e0 at the precision printed.
 | standby_leakage_mismatch (project row, 6 samples, each) | at most 10 nA a bit | 9.696 nA a bit (samples 9.474 to 9.696) | ff, 1.32 V, 110 C | as access | met |
 | power | at most 0.5 mW | 0.2273 mW | tt, 1.2 V | as access | met |
 | function_typical, function | 0 of 512 bits wrong | 0 at every corner | all five corners | as access | met |
-| write_close_before_data (project row) | at least 0 ns | 0.327 ns | ff, 1.32 V, -20 C | as access | met |
-| read_then_write_no_wordline (project row) | at most 100 mV | 6.4 mV | ff, 1.32 V, -20 C | as access | met |
+| write_close_before_data (project row) | at least 0 ns | 0.315 ns | ff, 1.32 V, -20 C | as access | met |
+| read_then_write_no_wordline (project row) | at most 100 mV | 9.8 mV | ss, 1.08 V, 110 C | as access | met |
+| dout_hold (project row) | at least 0.7 ns | 0.844 ns | ff, 1.32 V, -20 C | as access | met |
 | model_snm_agreement | at most 10 mV | 1.75 mV | ss, 1.08 V, 110 C | model, from butterflies of the extracted cell | met |
-| model_vmin_stretch | at most 0.85 V | 0.412 V (0.338 V from the fit alone) | ss | model, refined, `signoff sim` on fe4767d (Error model) | met (stretch) |
+| model_vmin_stretch | at most 0.85 V | 0.412 V (0.338 V from the fit alone) | ss | model, refined below the fit (Error model) | met (stretch) |
 | alpzet_core: read_snm | at least 150 mV | 183.2 mV | fs, 1.08 V, 110 C | extracted cell | met |
 | alpzet_core: array_leakage, array_leakage_budget (project row, at most 5.7) | at most 10 nA a bit | 5.019 nA a bit | ff, 1.32 V, 110 C | extracted array | met |
 | alpzet_core: drc, lvs, pex | zero errors, match | 0 errors, both cells match | | both layouts | passed |
@@ -104,13 +108,13 @@ read after an idle, and its Z is the mean over sigma of the margin reading a 0 a
 
 | Corner | access (ns) | wordline to SAE (ns) | split at SAE, access bench (mV) | split, sense bench (mV) | sense Z, 0 and 1 | lowest read bitline (%) | written high bitline (%) | precharge off to wordline (ns) | function bits wrong |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 1.753 | 0.261 | 317.3 | 317.1 | 14.7, 10.6 | 62.6 | 93.5 | 0.267 | 0 |
-| ss | 2.184 | 0.348 | 309.5 | 274.5 | 13.1, 9.4 | 63.9 | 93.4 | 0.332 | 0 |
-| ff | 1.395 | 0.199 | 322.3 | 357.7 | 16.7, 11.9 | 61.6 | 92.9 | 0.213 | 0 |
-| sf | 1.759 | 0.252 | 295.0 | 257.8 | 11.4, 8.4 | 64.9 | 94.2 | 0.273 | 0 |
-| fs | 1.765 | 0.286 | 339.9 | 304.5 | 14.1, 10.6 | 59.1 | 92.2 | 0.258 | 0 |
+| tt | 1.753 | 0.261 | 317.3 | 319.3 | 14.7, 10.7 | 62.6 | 93.5 | 0.267 | 0 |
+| ss | 2.184 | 0.348 | 309.5 | 276.2 | 13.2, 9.4 | 63.9 | 93.4 | 0.332 | 0 |
+| ff | 1.395 | 0.199 | 322.3 | 358.9 | 16.6, 11.8 | 61.6 | 92.9 | 0.213 | 0 |
+| sf | 1.759 | 0.252 | 295.0 | 259.0 | 11.3, 8.4 | 64.9 | 94.2 | 0.273 | 0 |
+| fs | 1.765 | 0.286 | 339.9 | 304.9 | 14.3, 10.7 | 59.1 | 92.2 | 0.258 | 0 |
 
-The offset of the sense amplifier through the column mux had a sigma of 6.9 to 7.4 mV over the
+The offset of the sense amplifier through the column mux had a sigma of 6.9 to 7.3 mV over the
 30 samples of each corner. The sense bench's split spreads by 23 to 27 mV, about three times the
 offset. The model's steps of the read cell and the read mux account for about 16 mV of it, and the
 wordline's pulse, which now sets the split, also carries the mismatch of the delay chain and the
@@ -241,12 +245,13 @@ marker and relaxed rules.
 ## Run times
 
 CI is `.ci/run` on a clean clone with an empty HOME. Its test command is `make test`: generator
-check, 257 Python tests, `make rules` and both `signoff run` at the same time. The shell's `times`
-gives the CPU of everything the test command ran. The run of 5f1057e was held to two cores (`taskset
--c 0,1 .ci/run`), the machine's nominal size, with nothing else on those two cores (a clean clone's
-`make`, held to four other cores, ran beside it for its first 20 minutes). It passed (exit 0)
-with SIGNOFF PASS on signoff/alpzet.toml and SIGNOFF OPEN on signoff/alpzet_core.toml, open only on
-the rows of signoff/pending.
+check, 292 Python tests, `make rules` and both `signoff run` at the same time. The shell's `times`
+gives the CPU of everything the test command ran. The run of 67a8bf0 was held to two cores
+(`taskset -c 0,1 .ci/run`), the machine's nominal size. For its first 57 minutes up to three ngspice
+runs by hand shared the machine's other six cores, and for its last 30 minutes a `signoff run` of
+another tree ran on four of them (cores 4 to 7). It passed (exit 0) with SIGNOFF PASS on
+signoff/alpzet.toml and SIGNOFF OPEN on signoff/alpzet_core.toml, open only on the rows of
+signoff/pending.
 
 | Commit | Date | Cores | Wall | CPU (user + system) |
 |---|---|---|---|---|
@@ -256,45 +261,39 @@ the rows of signoff/pending.
 | d955501 | 2026-12-26 | 8 | 1,501 s | 190.3 min |
 | 47642e0 | 2026-12-26 | 2 | 5,703 s (95.1 min) | 189.5 min |
 | 5f1057e | 2026-12-26 | 2 | 8,467 s (141.1 min) | 281.1 min |
+| 67a8bf0 | 2026-12-26 | 2 | 4,956 s (82.6 min) | 161.6 min |
 
 CI must stay under 200 CPU-min, and held to two cores it must end within 105 min, inside CI's 120.
-The runs of f7bab70 and 92e158a simulated the same circuits and gave the same figures to every
-digit, so the 5.7 % between them is the machine's own spread. The error model (six runs of about
-a minute), the six mismatch samples of the leakage bench and the planted cell fault add about
-9 CPU-min by the table below. The access deck's 0.03 ns maximum step (from 0.02 ns) saves about
-3.4, and the leakage deck's 1 ns maximum step saves 9 s a run with the same figure to six digits
-(26.9 against 35.8 s by hand at ff). The whole run came to 189.5 CPU-min against the 190.3 of
-d955501 on eight cores, a difference inside the machine's spread. The CPU of each configuration
-alone was not measured.
-
-The run of 5f1057e missed both budgets, with 281.1 CPU-min (279.9 user, 1.2 system) and 141.1 min
-held to two cores. It simulated the same circuits as 47642e0, and its new benches (the flow's 110 s,
-the Icarus benches' few seconds and the Icarus bench's four runs in pytest) add about 2.2 CPU-min.
-The rest is the speed of the machine it ran on. The access deck at ss took 183 s there on a core
-of its own while CI ran on two others, against the 119 s of the table below, and each half of the function bench took
-about 17.6 CPU-min (read from ps during the run) against 12 to 13.5. The 189.5 CPU-min of 47642e0
-and the 2.2 added come to 191.7, an estimate and not a run. CI was not run again on a faster
-machine, so the budget stands unmet as measured.
+Hosts of this kind differ by about 1.5 times in speed, and the runs of f7bab70 and 92e158a, on the
+same circuits, differ by 5.7 %, so CPU is compared as a ratio of an old and a new deck run side by
+side on one machine. The run of 5f1057e missed both budgets on a slower host. The run of 67a8bf0
+met both, with 161.6 CPU-min (160.4 user, 1.3 system) and 82.6 min held to two cores. Side by
+side, the function bench's pair of halves at ss took 0.80 of its old CPU (1,212 against 1,519 s,
+design notes, Function bench integration) and a sense run at sf 0.54 (design notes, Sense bench
+operating point and offset search). What the change adds is the refined VMIN (about 5 s of CPU a
+model run) and the access run of the `dout_hold` row (one run at ff, 1.32 V, -20 C).
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
-| function | 5 corners, two halves each | 720 to 808 s a half | by hand on the netlists of `signoff sim` of commit b4c7df9 with the slow inverters of 47642e0, ten runs at once on eight cores |
+| function | 5 corners, two halves each | 602 to 610 s a half at ss (754 to 765 s with gear) | by hand on the netlists of `signoff sim` of 5632bdb, old and new decks side by side, four runs at once; the CI run's halves took 32,600 to 38,128 iterations |
 | sense | 150 samples | 9.5 s (17.7 s on 5632bdb) | `signoff sim` at sf on 990e488 and on 5632bdb, 30 samples three at a time beside other runs; side by side by hand on three samples the new decks took 0.54 of the old CPU (design notes, Sense bench operating point and offset search) |
-| access | 5 | 119 s | by hand at ss on the netlists of `signoff sim`, beside other runs |
+| access | 6 (5 corners at 1.08 V, and ff at its own supply for `dout_hold`) | 119 s | by hand at ss on the netlists of `signoff sim`, beside other runs |
 | power | 1 | 132 s | `signoff sim` at tt |
 | leakage | 7 (1 nominal, 6 samples) | 27 s | by hand at ff, 1.32 V, 110 C |
-| model | 6 (each corner at 1.08 V, and ss again for the VMIN row) | 5 s for the cell and 52 to 58 s for sensing | the bench's own figures, `signoff sim` at each corner |
+| model | 6 (each corner at 1.08 V, and ss again for the VMIN row) | 10 to 12 s for the cell and 52 to 64 s for sensing | the bench's own `cell_cpu_s` in the CI run of 67a8bf0, and `signoff sim` at each corner for sensing |
 | write | 109 | 1.3 s | by hand, one run at tt |
 | snm | 155, 5 in the analog configuration and 5 under the planted cell fault | 1.3 s | `signoff sim` at tt |
 | bist_flow | 1 | 110 s | the flow script by hand, one core (101 s user, 9 s system) |
 | bist | 2, once clean and once under the planted controller fault | 1.8 s | by hand, one core |
 | bist_reset | 1 | 0.2 s | by hand, one core |
 
-The function bench is about two thirds of the whole. Its two halves, 660 ns and 670 ns of the
-whole macro (2,565 devices) with the extracted array, solve with KLU and a 0.5 ns maximum step,
-with a point of the supply ramp every 0.25 ns and a truncation error tolerance of 10 (design notes,
-Function bench over the CPU budget, and Slow inverters and the function bench at ff). The bench's
-`minutes` is 90. The analog configuration ran in under a minute.
+The function bench is still the largest part. Its two halves, 660 ns and 670 ns of the whole macro
+(2,565 devices) with the extracted array, solve with KLU, trapezoidal integration and a 0.5 ns
+maximum step, with a point of the supply ramp every 0.25 ns and a truncation error tolerance of 10
+(design notes, Function bench over the CPU budget, Slow inverters and the function bench at ff,
+and Function bench integration). It scores its 520 bits in a loop of the control language over a
+list of sample times and bytes. Its `minutes` is 90. The analog configuration ran in under a
+minute.
 
 ## Design
 
@@ -354,6 +353,9 @@ minutes, not in CI, and it needs matplotlib and Pillow). `make bist` runs the co
 testbench and reset test in Icarus, and `make flow` the stock flow, with its work in build/flow.
 `make crossings` runs the short benches once at the crossing corners of crossings/alpzet_crossings.toml.
 `make slice` times the first ten clock cycles of the function bench's ramp half at ss on one thread.
+`make idle` writes the sense decks' idle levels (`benches/sense_column_idle.inc` and
+`benches/sense_offset_idle.inc`) again from their own operating points at tt, after a change to the
+circuits that moves a node's idle level.
 On a clean clone of 5f1057e held to four cores, `make` ended with exit 0 after 1,222 s.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module,
