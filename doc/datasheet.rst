@@ -190,6 +190,10 @@ and 110 C, where leakage is highest.
      - 9.474 to 9.696 nA
      - 2.425 to 2.482 uA
      - as nominal
+   * - 20 mismatch samples, fixed seeds, outside CI (``signoff sim`` on commit 5632bdb)
+     - 9.330 to 9.928 nA
+     - 2.388 to 2.542 uA
+     - as nominal
    * - array alone, nominal devices
      - 5.019 nA
      - 1.285 uA

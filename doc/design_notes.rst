@@ -430,6 +430,113 @@ bench at ff, below).
 The extracted array alone drew 5.02 nA a bit (3.16 nA from its supply and 1.86 nA of bitline
 leakage), which is what the row ``array_leakage_budget`` holds to 5.7 nA.
 
+Standby leakage cut for the mismatch margin, given back
+-------------------------------------------------------
+
+With the access repairs the macro drew 8.903 nA a bit at ff, 1.32 V, 110 C on nominal devices, and
+twenty fixed-seed mismatch samples drew 9.330 to 9.928 nA a bit (mean 9.588, sigma 0.170), so the
+mean sat 2.4 sigma under the specification's 10 nA. The cut aimed at 8.0 nA a bit nominal. Every
+block, gate and device of the periphery was fed from its own zero-volt source in a copy of the
+leakage deck kept outside the project, in the bench's standby state (extracted array, schematic
+periphery, nominal devices).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Before, nA
+     - With the cut, nA
+   * - cells (extracted array)
+     - 808.9
+     - 808.9
+   * - column mux (bitline leakage into the cells)
+     - 466.4
+     - 466.4
+   * - control
+     - 395.1
+     - 285.6
+   * - sense amplifiers
+     - 307.3
+     - 307.3
+   * - row decoder
+     - 169.6
+     - 169.6
+   * - write drivers
+     - 101.2
+     - 101.2
+   * - delay
+     - 30.7
+     - 30.7
+   * - macro, a bit
+     - 8.903
+     - 8.475
+
+The last cut tried, 110 nA, is in the control block, from devices whose edge is not on the access
+path:
+
+- The slow stages of the 15 input latches and of the latch-enable stretch had 0.15/0.25 um nmos,
+  which leak 6 nA each. They now take their delay from long pmos (0.28 um in the first stage of a
+  pair, 0.35 um in the second) with minimum nmos, and match the former delay within 5 ps in both
+  directions at ss, tt, ff, sf and fs from -20 to 110 C (one latch input, by hand). 88.7 nA.
+- The address and data latches' output pmos went from 0.18 to 0.30 um, because their outputs
+  settle in the setup time (14.2 nA). The CE, WE and A0 latches keep 0.18 um: ce_l starts act and
+  wakes the header, and WE and A0 set the read selects (below).
+- The two pull-ups of the latch-enable gate that only keep the latches closed after the edge are
+  0.35 um long (6.7 nA).
+
+With it, twenty fixed-seed samples (``signoff sim signoff/alpzet.toml leakage --corner ff --samples
+20`` on commit 7805d0a) drew 8.822 to 9.431 nA a bit, mean 9.133, sigma 0.163, so the mean sat 5.3 sigma under
+10 nA. The nominal figure misses the 8.0 nA aimed at by 121 nA, and the worst of twenty is
+0.43 nA over the 9.0 nA that 8.0 would have given. The rest of the periphery's standby current is
+in devices that switch first on the access path, among them the DOUT drivers (81 nA), the sense
+amplifiers' set and reset buffers (87 nA) and tails (77 nA), the wordline header (43 nA), the
+decoder's enable buffer (41 nA), the sense-enable buffer (20 nA) and the wordline enable gate
+(17 nA).
+
+On that circuit, access at 1.08 V moved by at most 0.4 ps at the five corners (2.184 ns at ss), the
+split at sense enable by at most 0.6 mV, and the precharge stays off 0.213 ns ahead of the wordline
+at ff. Both halves of the function bench read every bit right at ff and ss with gear integration. The written high
+bitline is 0.07 to 0.35 points of VDD lower at every corner and crossing (92.07 % against 92.23 %
+at fs, 91.75 % against 92.1 % at ff, 1.08 V, 110 C). Putting the data latches' outputs back at
+0.18 um did not move it at ff, and its cause was not found.
+
+These changes were tried and given back:
+
+- Long pmos on both edges of the read-select path, and in the WE and A0 complements, made the read
+  column's select fall 0.99 ns after CLK at ss instead of 0.43 ns. Access at ss rose from 2.184 to
+  2.214 ns and the high read bitline fell to 96.8 % of VDD.
+- The pull-up of ``wlen_p`` behind the wordline header (30 nA) delayed the wordline by 70 ps at ss,
+  and the lowest read bitline rose to 73.5 % of VDD, a smaller split.
+- One write-enable device shared by both sides of each write driver (16.7 nA) took the lowest write
+  path at sf from -86.3 to -87.9 mV in the access bench.
+- One ``wlen_p`` device shared by the 16 row pull-downs (16.8 nA) made every idle select device's
+  leakage follow one device's threshold, and six mismatch samples spread from 8.51 to 8.93 nA a bit
+  against 8.63 to 8.88 nA.
+- A DOUT pull-up of 5.4/0.25 um instead of 4/0.18 um (20.7 nA) added 43 ps to access at ss.
+- With all of the following, standby fell to 8.176 nA a bit and twenty samples to 8.525 to
+  8.973 nA, and access, split and precharge order held at ss, tt and fs (the written high bitline
+  0.07 to 0.2 points of VDD lower), but the function bench at ff (1.32 V, -20 C) read 136 of 520
+  bits wrong: a 30/0.25 um wordline header in place of 13.2/0.13 um with the drivers' well on
+  ``vwl`` (15.1 nA), the predecoders and row selects powered from ``vdec`` behind a 3/0.25 um header
+  on ``header_b`` (27.2 nA), narrow long deselect pull-ups in the read selects with 0.30 um outputs
+  on the WE and A0 latches (23.3 nA), and smaller feedback devices in the sense amplifiers' output
+  latch (11.2 nA). Without the read selects the preset half read 77 bits wrong and the ramp half
+  stopped with "timestep too small" at the clock's input buffer (``xclk.mid``, 304.6 ns). Without
+  the output latch as well, 174 bits were wrong. The ramp half, run by hand on that netlist, read
+  8 bits wrong with the header and well alone, 1 with ``vdec`` alone and none with the control
+  changes alone. The larger header gate kicks ``vwl`` further above VDD as the header turns off
+  (1.43 V at a 1.32 V supply in the preset half), which was not checked as the cause, and the cause
+  with ``vdec`` was not found.
+
+The function decks then moved to trapezoidal integration (Function bench integration, below), and
+``signoff run signoff/alpzet.toml`` on the cut with those decks stopped the ramp half at ff at
+335.5 ns with "timestep too small" at the clock's input buffer (``xclk.mid``), the stop that the
+stacked slow inverters had met with gear (Slow inverters and the function bench at ff). Every other
+row of that run was met. The cut was therefore given back, and the macro draws 8.903 nA a bit on
+nominal devices and 9.330 to 9.928 nA a bit over the twenty samples, as before. The 8.0 nA aimed at
+stays unmet after the attempts above, and the next attempt has to leave the clock buffer's stop
+behind first.
+
 Error model
 -----------
 

@@ -437,12 +437,12 @@ slice and are covered when it is drawn.
      - high
      - Twenty fixed-seed samples of standby at ff, 1.32 V, 110 C gave 9.33 to 9.93 nA a bit (mean
        9.59, sigma 0.17), so about one macro in 140 would miss the specification's 10 nA.
-     - The slow input stages of the control block take their delay from long pmos and minimum
-       nmos, the address and data latch outputs have 0.30 um pull-ups and the latch-enable gate's
-       keep-closed pull-ups 0.35 um. Standby fell from 8.903 to 8.475 nA a bit on nominal devices,
-       and twenty samples from 8.822 to 9.431 nA a bit (mean 9.133, sigma 0.163). The 8.0 nA aimed
-       at was missed after three recorded attempts, each of which failed the function bench at ff
-       (design notes, Standby leakage cut for the mismatch margin).
+     - Not fixed. The cut was listed by block, and the last attempt (the control block's slow input
+       stages from long pmos and minimum nmos, its latch outputs and keep-closed pull-ups, 8.475 nA a
+       bit, twenty samples 8.822 to 9.431) stopped the function bench's ramp half at ff under the
+       trapezoidal decks, so it was given back and standby stays at 8.903 nA a bit. The earlier
+       attempts that came nearer 8.0 nA slowed access or read wrong bits at ff (design notes,
+       Standby leakage cut for the mismatch margin, given back).
      - ``standby_leakage`` and ``standby_leakage_mismatch`` in CI; twenty-sample runs before and
        after, in the README.
    * - Z3
@@ -472,9 +472,9 @@ slice and are covered when it is drawn.
      - 8.0 nA a bit needs about 231 nA cut from the periphery's 1,004 nA, and little of the sense
        amplifiers and write drivers is off the access path; dummies beside the sense amplifier's
        input pair with their outer diffusion on vss would add about 168 nA.
-     - The cut was listed by block before the change (control 395 to 286 nA, the rest unchanged).
-       What the periphery still draws is on the access path (DOUT drivers 81 nA, the sense
-       amplifiers' set and reset buffers 87 nA and tails 77 nA, the wordline header 43 nA, the
-       decoder's enable buffer 41 nA). No dummy was added beside the input pair, so the sense
-       amplifiers keep their 307 nA.
+     - The cut was listed by block before each change (control 395 nA, sense amplifiers 307 nA, row
+       decoder 170 nA, write drivers 101 nA, delay 31 nA). What the periphery draws beyond the
+       control block's slow stages is on the access path (DOUT drivers 81 nA, the sense amplifiers'
+       set and reset buffers 87 nA and tails 77 nA, the wordline header 43 nA, the decoder's enable
+       buffer 41 nA). No dummy was added beside the input pair.
      - ``standby_leakage_mismatch``; the slice's ``sense_leakage`` row when the slice is drawn.

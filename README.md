@@ -114,6 +114,16 @@ read after an idle, and its Z is the mean over sigma of the margin reading a 0 a
 | sf | 1.759 | 0.252 | 295.0 | 259.0 | 11.3, 8.4 | 64.9 | 94.2 | 0.273 | 0 |
 | fs | 1.765 | 0.286 | 339.9 | 304.9 | 14.3, 10.7 | 59.1 | 92.2 | 0.258 | 0 |
 
+Standby leakage meets the specification on every sample, but with little margin. Twenty
+fixed-seed samples (`signoff sim signoff/alpzet.toml leakage --corner ff --samples 20` on 5632bdb,
+the circuits of the CI run, outside CI) give 8.903 nA a bit on nominal devices and 9.330 to
+9.928 nA a bit over the samples (mean 9.588, sigma 0.170), 2.4 sigma under 10 nA. The 8.0 nA a bit
+aimed at was not reached. The last cut tried, in the control block's slow input stages and latch
+outputs, gave 8.475 nA a bit and 8.822 to 9.431 nA over the same twenty samples (mean 9.133, sigma
+0.163, `signoff sim` on 7805d0a), but stopped the function bench's ramp half at ff under the
+trapezoidal decks, so it was given back. The cut by block and every attempt are in the design
+notes (Standby leakage cut for the mismatch margin, given back).
+
 The offset of the sense amplifier through the column mux had a sigma of 6.9 to 7.3 mV over the
 30 samples of each corner. The sense bench's split spreads by 23 to 27 mV, about three times the
 offset. The model's steps of the read cell and the read mux account for about 16 mV of it, and the
