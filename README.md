@@ -281,7 +281,13 @@ met both, with 161.6 CPU-min (160.4 user, 1.3 system) and 82.6 min held to two c
 side, the function bench's pair of halves at ss took 0.80 of its old CPU (1,212 against 1,519 s,
 design notes, Function bench integration) and a sense run at sf 0.54 (design notes, Sense bench
 operating point and offset search). What the change adds is the refined VMIN (about 5 s of CPU a
-model run) and the access run of the `dout_hold` row (one run at ff, 1.32 V, -20 C).
+model run) and the access run of the `dout_hold` row (one run at ff, 1.32 V, -20 C). Both decks fall short
+of the ratios aimed at, 0.75 for the function half and 0.5 for the sense run. A relative tolerance
+of 2e-3 and a charge tolerance of 2e-14 on top of the function decks' trapezoidal rule, and both
+together under gear, each stopped a half with a timestep too small at the clock's input buffer,
+a relative tolerance of 1.5e-3 took more iterations than none, and looser truncation in the sense decks moved
+sense enable or the offset (design notes, Function bench integration, and Looser integration of
+the sense decks).
 
 | Bench | Runs in CI | CPU a run | How the run was timed |
 |---|---|---|---|
