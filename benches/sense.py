@@ -48,7 +48,7 @@ def idle_state(name, text):
         return False
     for stray in strays:
         print(f"error: {name}: operating point away from the idle state: {stray}")
-    # these cost iterations only; benches/idle.py writes the file again from a run's log
+    # these cost iterations only; `make idle` writes the file again
     if missing:
         print(f"note: {name}: {len(missing)} nodes of {levels_file.name} are not in the circuit, the first {missing[0]}")
     if "gmin stepping" in text or "source stepping" in text:

@@ -156,7 +156,7 @@ xbit7 pre_b rsel0_b rsel1_b wsel0 wsel1 d7 wen sae vdd 0 other_bit
 * truncation error tolerance of 12 in place of 7 saves 15 % of the iterations, and the split stays
 * as close to that run, 2.3 mV high on average over two samples at each corner.
 * Newton from zero never converges here, and gmin stepping took a third of the run, so the operating
-* point starts from every node's idle level. Regenerate the file with benches/idle.py when nodes change.
+* point starts from every node's idle level. `make idle` writes the file again when nodes change.
 .include sense_column_idle.inc
 .option reltol=1e-4 trtol=12 klu method=trap
 
